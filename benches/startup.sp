@@ -1,0 +1,162 @@
+bgr_core start-up with trim_mirror and dac_bias, master current timed
+
+.include $ROOT/spice/bgr_core.spice
+.include $ROOT/spice/trim_mirror.spice
+.include $ROOT/spice/dac_bias.spice
+
+.param ramp=10u
+.param up=0
+.param settle=60u
+
+* supply, ramped from zero or already up
+vdd vdd 0 pwl(0 {up*vdd} {ramp} {vdd} {ramp+settle} {vdd})
+
+* search low and trim code 25, held by buffers
+xbs 0 0 0 vdd vdd search sky130_fd_sc_hd__buf_2
+xb5 0 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_2
+xb4 vdd 0 0 vdd vdd c4 sky130_fd_sc_hd__buf_2
+xb3 vdd 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_2
+xb2 0 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_2
+xb1 0 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_2
+xb0 vdd 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
+
+* blocks wired as at the top level
+xcore vdd 0 vgp vgp icore ibias vtrim sense bgr_core
+xtrim vdd 0 icore vtrim imaster icopy sense search c5 c4 c3 c2 c1 c0 trim_mirror
+xdacb vdd 0 imaster ibias vbn vcn dac_bias
+
+* copy output into a comparator-like input, dac gate lines
+xcmp icopy icopy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cvbn vbn 0 0.5p
+cvcn vcn 0 0.5p
+
+* wires between blocks
+cw_vgp vgp 0 10f
+cw_icore icore 0 15f
+cw_ibias ibias 0 15f
+cw_vtrim vtrim 0 60f
+cw_sense sense 0 10f
+cw_imaster imaster 0 15f
+
+* with up=1 the operating point holds the mirror gates at the supply, the zero-current state
+.ic v(vgp)={up*vdd} v(vtrim)={up*vdd}
+
+.control
+set lowest = 1e3
+set fast = 0
+set slow = 0
+set zero = 0
+
+* input offset of 4 sigma on one device, pair sigma from 10.9 mV um over 12 by 12 um
+let offset = 4*sqrt(2)*10.9m/12
+let negative = -offset
+set plus = $&offset
+set minus = $&negative
+
+* every case is judged against the operating point at its own offset
+* alter loses the temperature shift of a threshold, so both input devices are altered
+* and the pair keeps only the intended difference
+foreach offset 0 $plus $minus
+    alterparam up=1
+    alterparam ramp=10u
+    reset
+    save @m.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
+    if $offset <> 0
+      alter @m.xcore.xota.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $offset
+      alter @m.xcore.xota.xmi2.msky130_fd_pr__pfet_01v8_lvt[delvto] = 0
+    end
+    op
+    let iop = @m.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
+    set iop = $&iop
+    echo "operating point, offset $offset V: master $&iop A"
+
+    * 10 us ramp
+    alterparam up=0
+    alterparam ramp=10u
+    reset
+    save @m.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
+    if $offset <> 0
+      alter @m.xcore.xota.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $offset
+      alter @m.xcore.xota.xmi2.msky130_fd_pr__pfet_01v8_lvt[delvto] = 0
+    end
+    tran 200n 80u
+    let im = @m.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
+    let last = length(im) - 1
+    let final = im[last]
+    let band = abs(im - final) - 0.05*final
+    let j = last
+    while j > 0 and band[j] < 0
+      let j = j - 1
+    end
+    let late = (time[j] - 10u)*1e6
+    let ratio = final/$iop
+    if ratio < $lowest
+      set lowest = $&ratio
+    end
+    if late > $fast
+      set fast = $&late
+    end
+    echo "10 us ramp, offset $offset V: master $&final A, ratio $&ratio, within 5% from $&late us"
+
+    * 1 ms ramp
+    alterparam up=0
+    alterparam ramp=1m
+    reset
+    save @m.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
+    if $offset <> 0
+      alter @m.xcore.xota.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $offset
+      alter @m.xcore.xota.xmi2.msky130_fd_pr__pfet_01v8_lvt[delvto] = 0
+    end
+    tran 5u 1.08m
+    let im = @m.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
+    let last = length(im) - 1
+    let final = im[last]
+    let band = abs(im - final) - 0.05*final
+    let j = last
+    while j > 0 and band[j] < 0
+      let j = j - 1
+    end
+    let late = (time[j] - 1m)*1e6
+    let ratio = final/$iop
+    if ratio < $lowest
+      set lowest = $&ratio
+    end
+    if late > $slow
+      set slow = $&late
+    end
+    echo "1 ms ramp, offset $offset V: master $&final A, ratio $&ratio, within 5% from $&late us"
+
+    * zero-current start at no offset, supply up and the mirror gates at the rail
+    if $offset = 0
+      alterparam up=1
+      alterparam ramp=1n
+      reset
+      save @m.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
+      tran 200n 70u
+      let im = @m.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
+      let last = length(im) - 1
+      let final = im[last]
+      let band = abs(im - final) - 0.05*final
+      let j = last
+      while j > 0 and band[j] < 0
+        let j = j - 1
+      end
+      let late = (time[j] - 0)*1e6
+      let ratio = final/$iop
+      if ratio < $lowest
+        set lowest = $&ratio
+      end
+      if late > $zero
+        set zero = $&late
+      end
+      echo "zero-current start, offset $offset V: master $&final A, ratio $&ratio, within 5% from $&late us"
+
+    end
+end
+
+echo "startup_us = $fast"
+echo "startup_slow_us = $slow"
+echo "startup_zero_us = $zero"
+echo "settled_ratio = $lowest"
+.endc
+.end

@@ -1,0 +1,32 @@
+from pathlib import Path
+
+import pytest
+
+from measure import run_times
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_sums_each_log_and_keeps_runs_apart():
+    times = run_times.collect(CASES / "run_times")
+    assert times == {"spec/macro/tt": pytest.approx(95.25), "spec/dac/ss_cold": pytest.approx(4.0)}
+
+
+def test_longest_run_is_reported_first(capsys):
+    assert run_times.main([str(CASES / "run_times")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].endswith("spec/macro/tt")
+    assert "total_s = 99.2" in lines
+    assert lines[-1].startswith("longest_s = 95.2")
+
+
+def test_log_without_a_time_fails(capsys):
+    assert run_times.main([str(CASES / "run_times_garbled")]) == 1
+    assert "no 'Total elapsed time' line" in capsys.readouterr().err
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(run_times.MissingTime):
+        run_times.collect(tmp_path / "absent")
+    with pytest.raises(run_times.MissingTime):
+        run_times.collect(tmp_path)
