@@ -145,7 +145,7 @@ def main():
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
-    print("".join(re.findall(r"(?m)^Total elapsed time.*\n", text)), end="")
+    print("".join(re.findall(r"(?m)^Total analysis time.*\n", text)), end="")
     return 0
 
 

@@ -1,11 +1,11 @@
-"""Elapsed time of every ngspice run that a signoff run left, read from its logs."""
+"""Analysis time of every ngspice run that a signoff run left, read from its logs."""
 
 import argparse
 import re
 import sys
 from pathlib import Path
 
-ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = +([0-9.eE+-]+)\s*$", re.M)
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = +([0-9.eE+-]+)\s*$", re.M)
 LOG_NAMES = ("run.log", "command.log")
 
 
@@ -13,11 +13,11 @@ class MissingTime(Exception):
     pass
 
 
-def elapsed_seconds(text):
-    """Sum of the elapsed times that one log reports; a log with none is an error."""
-    found = ELAPSED.findall(text)
+def analysis_seconds(text):
+    """Sum of the analysis times that one log reports; a log with none is an error."""
+    found = ANALYSIS.findall(text)
     if not found:
-        raise MissingTime("no 'Total elapsed time' line")
+        raise MissingTime("no 'Total analysis time' line")
     return sum(float(value) for value in found)
 
 
@@ -28,7 +28,7 @@ def collect(folder):
     times = {}
     for log in sorted(path for name in LOG_NAMES for path in folder.rglob(name)):
         try:
-            times[str(log.parent.relative_to(folder))] = elapsed_seconds(log.read_text(errors="replace"))
+            times[str(log.parent.relative_to(folder))] = analysis_seconds(log.read_text(errors="replace"))
         except MissingTime as error:
             raise MissingTime(f"{log}: {error}") from None
     if not times:

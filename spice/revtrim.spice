@@ -14,7 +14,7 @@
 
 xcore VDD VSS vgp vgp icore ibias vtrim sense bgr_core
 
-xtrim VDD VSS icore vtrim vtrim imaster icopy sense search c5 c4 c3 c2 c1 c0 trim_mirror
+xtrim VDD VSS icore vtrim vtrim imaster icopy sense search_buf c5 c4 c3 c2 c1 c0 trim_mirror
 
 xdacb VDD VSS imaster ibias vbn vcn dac_bias
 
@@ -22,10 +22,11 @@ xdac_cc VDD VSS vbn vcn DAC_CC5 DAC_CC4 DAC_CC3 DAC_CC2 DAC_CC1 DAC_CC0 IOUT_CC 
 xdac_ota VDD VSS vbn vcn DAC_OTA5 DAC_OTA4 DAC_OTA3 DAC_OTA2 DAC_OTA1 DAC_OTA0 IOUT_OTA bias_dac
 xdac_fb VDD VSS vbn vcn DAC_FB5 DAC_FB4 DAC_FB3 DAC_FB2 DAC_FB1 DAC_FB0 IOUT_FB bias_dac
 
-xcmp VDD VSS ITEST ITEST icopy search cmp comparator
+xcmp VDD VSS ITEST ITEST icopy search_buf cmp comparator
 
+* spice names ignore case, so the buffered SEARCH runs on search_buf
 xlogic VDD VSS TCLK RST_N SEARCH cmp TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE c5 c4 c3 c2 c1 c0 search trim_logic
++ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE c5 c4 c3 c2 c1 c0 search_buf trim_logic
 
 * estimated wiring between blocks
 cw_vgp vgp VSS 10f

@@ -22,7 +22,7 @@ def test_longest_run_is_reported_first(capsys):
 
 def test_log_without_a_time_fails(capsys):
     assert run_times.main([str(CASES / "run_times_garbled")]) == 1
-    assert "no 'Total elapsed time' line" in capsys.readouterr().err
+    assert "no 'Total analysis time' line" in capsys.readouterr().err
 
 
 def test_missing_folder_fails(tmp_path):

@@ -1,0 +1,59 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic runs at the corner named.
+
+## bgr_core, ota and startup
+
+**ngspice stops on long narrow devices at ss.** An nfet or pfet of W 0.42 um and L 20 um gives a BSIM parameter error (negative Pclm) at the ss corner. Every long device in the core is 0.5 um wide or more.
+
+**No headroom for a PMOS input pair.** The pfet_01v8 threshold of 0.9 to 1.0 V leaves a PMOS pair no gate drive at a 0.72 V input and a 1.62 V supply. The OTA pair is pfet_01v8_lvt, and the core mirror cascodes have their gates at VSS.
+
+**Late core start.** The only zero-state pull-up on the start-up detector was about 0.6 nA, so the core started 13 us after the ramp ended. A small MIM from the detector to VDD now lifts it with the supply.
+
+**Core over-driven by the kick.** A 30 uA pull on vgp drove it to 0.1 V in the zero-current start, and every core copy ran ten times high. The pull is about 2.4 uA.
+
+**Offset cases stuck at ff_hot.** Setting delvto with `alter` replaces the kit's own threshold shift, which carries the temperature term (+90 mV on the lvt pair at 70 C). The offset cases therefore alter both input devices, so the pair keeps only the intended difference.
+
+**Line released too early.** Releasing the line pull on sense alone overshoots, because the trim units follow the line a few microseconds late through their stack nodes, and the pull re-engaged every 5 us. The strong pull now ends on a one-device replica of the trim unit, and a weak pull finishes the approach.
+
+**Slow sense node.** An eight-high NMOS stack on sense added about 1 pF and 1 us of delay. Small devices and a diode-loaded sense node replaced it.
+
+## trim_mirror
+
+**No model bin for a 70 um unit.** The kit's pfet_01v8 bins stop at L = 20 um, so a 0.42 by 70 um device does not netlist. Each unit is three 0.42 by 20 um devices in series (0.42 by 60 um, gm/Id about 8).
+
+**Parse time.** Each kit device carries its own model cards, and 2,800 devices took 100 s to read. Per-unit cascodes were replaced by one cascode per group at equal current density, which took the unit from five devices to three.
+
+**Line regulator nearly unstable.** The follower driving about 100 pF of unit gates formed a two-integrator loop with almost no phase margin. A series resistor and MIM from the diode drain to VSS fixed it: 1 MOhm with 10 pF gave 33 degrees at search low and code 0, and 0.5 MOhm with 20 pF gives 67 to 71 degrees.
+
+**trim_sweep operating points are slow.** Every operating point after an `alter` starts cold and falls back to dynamic gmin stepping, 2 to 3 s each over 128 points.
+
+## comparator
+
+**Clamp conducting at balance.** An lvt PMOS clamp on the comparison node carried 13 nA at 0.19 V, so cmp never decided. The gain stage is a PMOS common-source stage whose trip sits about 0.9 V below the supply, which keeps both clamps off inside the dead zone.
+
+**Mirror drain away from the pin.** A self-cascoded mirror held its drain 40 to 124 mV from the pin, which gave 1% of error and wrong decisions at 10 nA. A regulated cascode now holds the drain at the pin voltage. An lvt pair left the amplifier no output range, so its pair is regular threshold.
+
+**Supply current with search low.** The gain stage's gate sat on the floating node and drew 35 uA. A series PMOS switch at its source cuts it. Minimum-length leakage then gave 21 nA at ff_hot, so the output pull-up and the off-state switches are 0.5 um long (0.26 nA).
+
+**ITEST loop margin at small pin capacitance.** The ITEST regulator had 45 degrees with a 10 pF pin. A 40 pF MIM on the pin and a stronger follower pull-up raised it to 54 degrees at tt.
+
+## dac_bias and bias_dac
+
+**Mirror drains near 5 mV.** The first bottom device of the vcn diode (lvt, 8 by 1 um) was strongly on and pushed the reference into triode (vbn 0.74 V, full scale 4.7 uA). A regular-threshold device of 1 by 6 um now drops about 0.15 V.
+
+**Gain error of -0.6%.** The reference cascode XMC at ten unit widths sat its source 16 mV above the unit cascodes because of the narrow-width effect. At 7 um wide the sources agree within 1.5 mV.
+
+**Slow DAC gate line.** With 2 by 16 um units the master current needed 19 us to charge the three DACs' gates. Units of 1 by 16 um keep sigma near 1.4% and take about 11 us.
+
+**Channel load out of compliance.** A pfet_01v8 channel mirror of W 4 um and L 2 um put the pin at 0.26 V at ss_cold and 6.3 uA. The bench's channel mirror is pfet_01v8_lvt, which holds the pin between 0.70 and 1.28 V.
+
+## Top level and benches
+
+**SEARCH pin shorted to its own buffer.** SPICE names ignore case, so the internal buffered search net `search` was the pin `SEARCH`, and the buffer drove its own input (the pin sat at 0.21 V and no search ran). The buffered net is `search_buf`.
+
+**Comparisons in .control.** In an ngspice control block `>` redirects output, so `a > b` gave "ambiguous output redirect". Decks use `gt` and `lt`.
+
+**Logic outputs in an operating point.** The d_cosim outputs hold 0 until the first transient step, so an operating point never sees the logic's code select. Static code sweeps drive the trim mirror's code inputs through standard cells directly, and the held-code points of the drift bench are short transients.
+
+**Loop vectors lost between analyses.** Vectors made after an analysis belong to its plot and are not seen from later plots. Decks create the vectors they fill in a loop before the first analysis, in the constants plot.
