@@ -11,7 +11,7 @@ xbt0 CODE0 0 0 vio vio TRIM0 sky130_fd_sc_hd__buf_2
 .control
 save v(vdd) v(ITEST) v(DONE) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
 + @m.xdut.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 50n 265u
+tran 500n 265u
 let imaster = @m.xdut.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 

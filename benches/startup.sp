@@ -1,15 +1,18 @@
-bgr_core start-up with trim_mirror and dac_bias, master current timed
+bgr_core start-up with trim_mirror, dac_bias and the three dacs, master current timed
 
 .include $ROOT/spice/bgr_core.spice
 .include $ROOT/spice/trim_mirror.spice
 .include $ROOT/spice/dac_bias.spice
+.include $ROOT/spice/bias_dac.spice
 
 .param ramp=10u
 .param up=0
 .param settle=60u
 
 * supply, ramped from zero or already up
-vdd vdd 0 pwl(0 {up*vdd} {ramp} {vdd} {ramp+settle} {vdd})
+* The first 5% of the supply rises in a thousandth of the ramp. Below a few mV the solver
+* crawls with the dac loads, and the 1 ms ramp would not finish.
+vdd vdd 0 pwl(0 {up*vdd} {ramp/1000} {max(up, 0.05)*vdd} {ramp} {vdd} {ramp+settle} {vdd})
 
 * search low and trim code 25, held by buffers
 xbs 0 0 0 vdd vdd search sky130_fd_sc_hd__buf_2
@@ -22,13 +25,25 @@ xb0 vdd 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
 
 * blocks wired as at the top level
 xcore vdd 0 vgp vgp icore ibias vtrim sense bgr_core
-xtrim vdd 0 icore vtrim imaster icopy sense search c5 c4 c3 c2 c1 c0 trim_mirror
+xtrim vdd 0 icore vtrim vtrim imaster icopy sense search c5 c4 c3 c2 c1 c0 trim_mirror
 xdacb vdd 0 imaster ibias vbn vcn dac_bias
 
-* copy output into a comparator-like input, dac gate lines
+* dacs at full scale, their unit gates load vbn
+xbd vdd 0 0 vdd vdd dcode sky130_fd_sc_hd__buf_2
+xdac_cc vdd 0 vbn vcn dcode dcode dcode dcode dcode dcode iout_cc bias_dac
+xdac_ota vdd 0 vbn vcn dcode dcode dcode dcode dcode dcode iout_ota bias_dac
+xdac_fb vdd 0 vbn vcn dcode dcode dcode dcode dcode dcode iout_fb bias_dac
+
+* channel mirrors on the dac pins
+xload_cc iout_cc iout_cc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_ota iout_ota iout_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_fb iout_fb iout_fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cpin_cc iout_cc 0 50f
+cpin_ota iout_ota 0 50f
+cpin_fb iout_fb 0 50f
+
+* copy output into a comparator-like input
 xcmp icopy icopy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cvbn vbn 0 0.5p
-cvcn vcn 0 0.5p
 
 * wires between blocks
 cw_vgp vgp 0 10f
@@ -37,6 +52,8 @@ cw_ibias ibias 0 15f
 cw_vtrim vtrim 0 60f
 cw_sense sense 0 10f
 cw_imaster imaster 0 15f
+cw_vbn vbn 0 40f
+cw_vcn vcn 0 40f
 
 * with up=1 the operating point holds the mirror gates at the supply, the zero-current state
 .ic v(vgp)={up*vdd} v(vtrim)={up*vdd}
