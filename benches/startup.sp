@@ -10,9 +10,7 @@ bgr_core start-up with trim_mirror, dac_bias and the three dacs, master current 
 .param settle=60u
 
 * supply, ramped from zero or already up
-* The first 5% of the supply rises in a thousandth of the ramp. Below a few mV the solver
-* crawls with the dac loads, and the 1 ms ramp would not finish.
-vdd vdd 0 pwl(0 {up*vdd} {ramp/1000} {max(up, 0.05)*vdd} {ramp} {vdd} {ramp+settle} {vdd})
+vdd vdd 0 pwl(0 {up*vdd} {ramp} {vdd} {ramp+settle} {vdd})
 
 * search low and trim code 25, held by buffers
 xbs 0 0 0 vdd vdd search sky130_fd_sc_hd__buf_2

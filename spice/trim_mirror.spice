@@ -91,8 +91,14 @@ xto10 ref icore VSS turn_unit
 xfol VDD ref vreg VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vt follower, keeps the diode cascodes saturated
 xtf1 vreg icore VSS turn_unit
 xtf2 vreg icore VSS turn_unit
-xrz ref rz VSS sky130_fd_pr__res_high_po w=0.35 l=550 $ 0.5 MOhm damping, sets the line crossover near 120 kHz
-xcz rz VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, keeps its zero well below the crossover
+xrz ref rz VSS sky130_fd_pr__res_high_po w=0.35 l=550 $ 0.5 MOhm damping, sets the line crossover near 110 kHz
+xcz rz VSS sky130_fd_pr__cap_mim_m3_1 w=71 l=71 $ 10 pF, zero near 32 kHz, 60 deg left and a 5 us tail
+
+* damping precharge
+* The line follows the supply during the ramp, so xpre charges rz to about a Vgs below it and the
+* damping capacitor needs little charge from the diode once the kick ends. It is off by about 0.5 V
+* once the line is regulated.
+xpre VDD vtrim rz VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt for the highest precharge, charges 10 pF within the ramp
 
 * cascode bias
 xtb vcp icore VSS turn_unit
