@@ -57,5 +57,6 @@ let ota_gain_db = db(mag(ac1.ota[0]))
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "dc_gain_db = $&dc_gain_db"
 echo "ota_gain_db = $&ota_gain_db"
+rusage time
 .endc
 .end

@@ -173,5 +173,6 @@ echo "startup_us = $fast"
 echo "startup_slow_us = $slow"
 echo "startup_zero_us = $zero"
 echo "settled_ratio = $lowest"
+rusage time
 .endc
 .end

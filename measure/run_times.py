@@ -5,7 +5,9 @@ import re
 import sys
 from pathlib import Path
 
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = +([0-9.eE+-]+)\s*$", re.M)
+TIME_LINE = re.compile(r"^Total analysis time.*$", re.M)
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = +([0-9.eE+-]+)\s*$")
+FINISHED = "Note: Simulation executed from .control section"
 LOG_NAMES = ("run.log", "command.log")
 
 
@@ -14,14 +16,23 @@ class MissingTime(Exception):
 
 
 def analysis_seconds(text):
-    """Sum of the analysis times that one log reports; a log with none is an error."""
-    found = ANALYSIS.findall(text)
-    if not found:
-        raise MissingTime("no 'Total analysis time' line")
-    return sum(float(value) for value in found)
+    """Sum of the analysis times that one log reports, or None for a deck run that never ended."""
+    lines = TIME_LINE.findall(text)
+    if not lines:
+        if FINISHED in text:
+            raise MissingTime("the run ended with no 'Total analysis time' line")
+        return None
+    total = 0.0
+    for line in lines:
+        match = ANALYSIS.match(line)
+        if not match:
+            raise MissingTime(f"unreadable line {line!r}")
+        total += float(match[1])
+    return total
 
 
 def collect(folder):
+    """{run: seconds, or None where the run was cut before it ended}."""
     folder = Path(folder)
     if not folder.is_dir():
         raise MissingTime(f"{folder} is not a folder")
@@ -45,12 +56,17 @@ def main(argv=None):
     except MissingTime as error:
         print(f"run_times: {error}", file=sys.stderr)
         return 1
-    for run, seconds in sorted(times.items(), key=lambda item: -item[1]):
+    ended = {run: seconds for run, seconds in times.items() if seconds is not None}
+    for run, seconds in sorted(ended.items(), key=lambda item: -item[1]):
         print(f"{seconds:9.1f} s  {run}")
-    longest = max(times, key=times.get)
+    for run in sorted(set(times) - set(ended)):
+        print(f"  unfinished  {run}  (cut before it ended, so no time)")
     print(f"runs = {len(times)}")
-    print(f"total_s = {sum(times.values()):.1f}")
-    print(f"longest_s = {times[longest]:.1f}  ({longest})")
+    print(f"unfinished = {len(times) - len(ended)}")
+    if ended:
+        longest = max(ended, key=ended.get)
+        print(f"total_s = {sum(ended.values()):.1f}")
+        print(f"longest_s = {ended[longest]:.1f}  ({longest})")
     return 0
 
 

@@ -9,19 +9,27 @@ CASES = Path(__file__).parent / "cases"
 
 def test_sums_each_log_and_keeps_runs_apart():
     times = run_times.collect(CASES / "run_times")
-    assert times == {"spec/macro/tt": pytest.approx(95.25), "spec/dac/ss_cold": pytest.approx(4.0)}
+    assert times == {"spec/macro/tt": pytest.approx(95.25), "spec/dac/ss_cold": pytest.approx(4.0), "spec/startup/ff_hot": None}
 
 
-def test_longest_run_is_reported_first(capsys):
+def test_longest_run_first_and_unfinished_listed(capsys):
     assert run_times.main([str(CASES / "run_times")]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].endswith("spec/macro/tt")
+    assert lines[1].endswith("spec/dac/ss_cold")
+    assert "unfinished  spec/startup/ff_hot" in lines[2]
+    assert "unfinished = 1" in lines
     assert "total_s = 99.2" in lines
     assert lines[-1].startswith("longest_s = 95.2")
 
 
-def test_log_without_a_time_fails(capsys):
+def test_garbled_time_fails(capsys):
     assert run_times.main([str(CASES / "run_times_garbled")]) == 1
+    assert "unreadable line" in capsys.readouterr().err
+
+
+def test_ended_run_without_time_fails(capsys):
+    assert run_times.main([str(CASES / "run_times_no_time")]) == 1
     assert "no 'Total analysis time' line" in capsys.readouterr().err
 
 

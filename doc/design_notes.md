@@ -26,7 +26,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Line regulator nearly unstable.** The follower driving about 100 pF of unit gates formed a two-integrator loop with almost no phase margin. A series resistor and MIM from the diode drain to VSS fixed it: 1 MOhm with 10 pF gave 33 degrees at search low and code 0, and 0.5 MOhm with 20 pF gives 67 to 71 degrees.
 
-**trim_sweep operating points are slow.** Every operating point after an `alter` starts cold and falls back to dynamic gmin stepping, 2 to 3 s each over 128 points.
+**trim_sweep operating points are slow.** Every operating point after an `alter` starts cold and falls back to dynamic gmin stepping, about 335 Newton iterations and 2.7 s each over 128 points. A dc sweep is no continuation here: under ngbehavior=hsa, which signoff sets, ngspice redoes the full operating-point solve at every point. Without it, warm starts still fell back to gmin stepping at most codes. The bench therefore takes 7 to 8 CPU-minutes a run, and the cost follows from the 1,500 series devices of the trim units.
+
+**Regulator windup at start-up.** While the supply ramps and the kick runs, the line is high, the diode carries no current and the damping capacitor of the line regulator stays at 0 V, against 1.26 V in operation. After the kick only the diode's excess current charged 20 pF through 0.5 MOhm, the follower stayed off, its bias pulled the line 50 to 70 mV low and the master overshot to 1.5 to 2.0 uA (60.7 us to settle at tt). An lvt device gated by the line now precharges the damping node during the ramp, and the capacitor is 10 pF (35.3 us at tt, 41.3 us at ss_cold).
+
+**Line disturbed when the copy array joins.** At SEARCH the copy gates move from VDD onto the line and lift it by about 70 mV. The follower pulls the line down only with its 0.2 uA bias, about 2 mV/us on 100 pF, so at ss_cold the master dips to a third and then rings through the first trial (1.24 uA against 0.93 uA at the first decision in mismatch sample 1). Bit 5 is lost and four of five ss_cold samples end on code 31. Not fixed yet: the line driver needs a pull-down that does not slew at its bias current.
 
 ## comparator
 
@@ -55,5 +59,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Comparisons in .control.** In an ngspice control block `>` redirects output, so `a > b` gave "ambiguous output redirect". Decks use `gt` and `lt`.
 
 **Logic outputs in an operating point.** The d_cosim outputs hold 0 until the first transient step, so an operating point never sees the logic's code select. Static code sweeps drive the trim mirror's code inputs through standard cells directly, and the held-code points of the drift bench are short transients.
+
+**Co-simulation serves one analysis a run.** A second transient in the same ngspice run reported "mismatched XSPICE/co-simulator input counts: 10/0" and the logic held its outputs at 0, so the held points of the drift bench saw code 0. The drift bench is a command that runs the search as its own ngspice run and the held points on the blocks alone, with the code on the trim mirror's inputs.
+
+**Macro transient too slow.** With a 50 ns print step ngspice capped its internal step at 50 ns, and the macro took 6 to 9 CPU-minutes. With KLU and a 0.5 us print step the same search took 2.5 CPU-minutes at tt with the same code and the same current within 20 ppm.
+
+**Start-up with a 1 ms ramp stalls at ff_hot.** The transient makes no progress past about 0.2 us, with or without the DAC loads, KLU, the regulator precharge or a supply floor of 5 or 20%. The 10 us ramp and the zero-current start finish at that corner. Not fixed yet.
 
 **Loop vectors lost between analyses.** Vectors made after an analysis belong to its plot and are not seen from later plots. Decks create the vectors they fill in a loop before the first analysis, in the constants plot.
