@@ -18,28 +18,33 @@ A current-mode (Banba) bandgap core sums a PTAT current, the delta VBE of pnp_05
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the run named beside it, a `signoff sim signoff/revtrim.toml BENCH --corner CORNER` of the configuration committed with this file. Rows that are missed or not built yet are listed in signoff/pending.
+Every figure below comes from the schematic (no block is drawn yet). They are the figures of one whole `signoff run signoff/revtrim.toml` of this configuration (the run that `make check` makes), read from its spec/table.md, at every corner and mismatch sample of the locked limits. A row that is missed or not built yet stands in signoff/pending with its reason.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_typical: trimmed master against 1.00 uA | within 1.5% | -0.73% (code 27) | | | macro |
-| held_drift: held code, 0 to 70 C, 1.62 to 1.98 V | 4% | 1.04% | | | drift |
-| untrimmed_window: master at code 25 | 0.80 to 1.20 uA | 0.979 uA | 0.888 uA | 1.105 uA | trim_sweep |
-| trim_reach_down: code 0 over code 25 | 0.8333 or less | 0.8210 | 0.8207 | 0.8211 | trim_sweep |
-| trim_reach_up: code 63 over code 25 | 1.25 or more | 1.2718 | 1.2719 | 1.2716 | trim_sweep |
-| trim_step: largest step | 1.0% | 0.88% | 0.88% | 0.88% | trim_sweep |
-| dac_compliance (each DAC, code 63, pin 0.35 to 1.45 V) | 2% | 0.44% | 0.44% | 0.48% | dac |
-| dac_dnl (each DAC, 16 mismatch samples) | 0.5 LSB | 0.30 LSB | 0.31 LSB | 0.28 LSB | dac_linearity |
-| startup_time: master at 95% after a 10 us ramp | 50 us | see below | | | startup |
-| no_zero_state: lowest settled master over every case | 0.95 or more | 1.000 | 1.000 | 1.000 | startup |
+| function_typical, function_corners: trimmed master against 1.00 uA | within 1.5% | -0.73% (code 27) | -0.38% (code 42) | -0.52% (code 11) | macro |
+| trim_accuracy: trimmed at 27 C, 5 mismatch samples a corner | within 1.5% | -0.39 to +0.17% | -9.45 to -0.35%, missed | -0.56 to +0.04% | macro |
+| held_drift: held code, 0 to 70 C, 1.62 to 1.98 V | 4% | 1.04% | 7.43%, missed | 0.64% | drift |
+| untrimmed_window: master at code 25, 5 mismatch samples | 0.80 to 1.20 uA | 0.879 to 1.055 uA | 0.797 to 0.961 uA, missed | 0.997 to 1.186 uA | trim_sweep |
+| trim_reach_down: code 0 over code 25 | 0.8333 or less | 0.8215 or less at every corner and sample | | | trim_sweep |
+| trim_reach_up: code 63 over code 25 | 1.25 or more | 1.2709 or more at every corner and sample | | | trim_sweep |
+| trim_step: largest step | 1.0% | 0.897% or less at every corner and sample | | | trim_sweep |
+| dac_compliance, each DAC at code 63, pin 0.35 to 1.45 V | 2% | 0.44% | 0.44% | 0.48% | dac |
+| dac_dnl, each DAC, 16 mismatch samples | 0.5 LSB | 0.29 LSB (worst of the three) | | | dac_linearity |
+| startup_time: master at 95% after a 10 us ramp | 50 us | 35.3 us | 41.3 us | not finished | startup |
+| no_zero_state: lowest settled master over every case | 0.95 or more | 1.000 | 1.000 | not finished | startup |
 | loop_phase_margin: core OTA loop | 50 deg or more | 84.1 deg | 84.2 deg | 84.0 deg | loop |
-| quiescent_power: SEARCH low, outputs excluded | 15 uW | 7.98 uW (4.43 uA) | | | power |
-| trim_regulator_phase_margin (own row) | 50 deg or more | 68.9 deg | 67.0 deg | 71.2 deg | trim_loop |
-| itest_regulator_phase_margin (own row) | 50 deg or more | 54.0 deg | 64.1 deg | 64.3 deg | itest_loop |
-| cmp_resolve_rise and _fall (own rows) | 15 us | 0.21 us | 0.55 us | 0.15 us | comparator |
+| quiescent_power: SEARCH low, outputs excluded | 15 uW | 7.97 uW | | | power |
+| itest_late_trim (own row): ITEST on at SEARCH | within 1.5% | -0.73% (code 27) | -0.38% (code 42) | -0.52% (code 11) | itest_late |
+| cmp_resolve_rise, cmp_resolve_fall (own rows) | 15 us | 0.21 us | 0.55 us | 0.15 us | comparator |
 | cmp_polarity (own row) | 0 errors | 0 | 0 | 0 | comparator |
+| itest_pair_offset (own row): trip offset, 3 sigma of 5 samples | within 0.4% | -0.26% | | | comparator |
+| trim_regulator_phase_margin (own row) | 50 deg or more | 61.3 deg | 60.0 deg | 61.1 deg | trim_loop |
+| itest_regulator_phase_margin (own row) | 50 deg or more | 54.0 deg | 64.1 deg | 64.3 deg | itest_loop |
 
-An empty cell was not run outside CI. `make check` runs every row at every corner and mismatch sample of the locked limits, and its report in build/signoff/revtrim/ holds the figures of that run.
+The ss_cold misses share one cause. When SEARCH rises, the copy array's gates move from VDD onto the trim line and lift it, and the line regulator pulls it back only at its 0.2 uA bias, so at ss_cold the master still rings at the first decision and bit 5 is lost in four of five samples. The untrimmed spread comes from bgr_core's own mismatch. The ff_hot start-up run does not finish because its 1 ms ramp case stalls in the solver. The trim residual (stretch, 0.8%) is met at tt and ff_hot only.
+
+In that run the macro bench took 2.1 to 2.6 minutes of ngspice analysis time a run, and the trim_sweep bench 5.2 to 8.8 minutes, the longest of the run. The whole run took 34 minutes on 8 cores. `make check` prints every run's analysis time.
 
 ## Ports
 
