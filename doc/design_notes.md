@@ -24,7 +24,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Parse time.** Each kit device carries its own model cards, and 2,800 devices took 100 s to read. Per-unit cascodes were replaced by one cascode per group at equal current density, which took the unit from five devices to three.
 
-**Line regulator nearly unstable.** The follower driving about 100 pF of unit gates formed a two-integrator loop with almost no phase margin. A series resistor and MIM from the diode drain to VSS fixed it: 1 MOhm with 10 pF gave 33 degrees at search low and code 0, and 0.5 MOhm with 20 pF gives 67 to 71 degrees.
+**Line regulator nearly unstable.** The follower driving about 100 pF of unit gates formed a two-integrator loop with almost no phase margin. A series resistor and MIM from the diode drain to VSS fixed it: 1 MOhm with 10 pF gave 33 degrees at search low and code 0, and 0.5 MOhm with 20 pF gave 67 to 71 degrees. With the precharge below the capacitor is 10 pF, which gives 60 to 61 degrees.
 
 **trim_sweep operating points are slow.** Every operating point after an `alter` starts cold and falls back to dynamic gmin stepping, about 335 Newton iterations and 2.7 s each over 128 points. A dc sweep is no continuation here: under ngbehavior=hsa, which signoff sets, ngspice redoes the full operating-point solve at every point. Without it, warm starts still fell back to gmin stepping at most codes. The bench therefore takes 7 to 8 CPU-minutes a run, and the cost follows from the 1,500 series devices of the trim units.
 
