@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic runs at the corner named.
+Each entry is a failure met while designing, with its cause and the fix. Figures are from the schematic, from `signoff sim signoff/revtrim.toml BENCH --corner CORNER` runs of the bench that each entry names, at tt unless another corner is named, made while the fix was tried.
 
 ## bgr_core, ota and startup
 
