@@ -87,8 +87,8 @@ alter vsearch dc = $&vsup
 let sweep_low = $pin_current * 1e-6 - 20n
 let sweep_high = $pin_current * 1e-6 + 20n
 dc iicopy $&sweep_low $&sweep_high 0.1n
-meas dc trip when v(cmp)=$threshold fall=1
-meas dc vpin_trip find v(itest) when v(cmp)=$threshold fall=1
+meas dc trip when v(cmp)=$threshold cross=1
+meas dc vpin_trip find v(itest) when v(cmp)=$threshold cross=1
 let trip_offset_pct = 100 * (trip / (1u - vpin_trip / 100meg) - 1)
 
 echo "trip_offset_pct = $&trip_offset_pct"
