@@ -10,7 +10,7 @@ RTL := rtl/trim_logic.sv rtl/trim_cosim.sv
 BENCH ?= macro
 CORNER ?= tt
 
-.PHONY: all setup rtl macro sim test check pending clean
+.PHONY: all setup rtl macro sim test check pending clean layout layout-png mismatch
 
 all: rtl
 
@@ -41,6 +41,31 @@ check: setup rtl test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(PY) measure/run_times.py build/signoff/revtrim || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# bgr_core layout, drawn with klayout.db
+PYTHON_EXE ?= python3
+LAYOUT_SOURCES := layout/bgr_core.py spice/bgr_core.spice spice/ota.spice spice/startup.spice
+
+layout: build/gds/bgr_core.gds
+
+build/gds/bgr_core.gds: $(LAYOUT_SOURCES)
+	$(PYTHON_EXE) layout/bgr_core.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/picture.py
+
+# untrimmed master current over mismatch, on a draw of samples that CI does not use
+MISMATCH_SEED ?= 11
+MISMATCH_CORNERS := tt,ss_cold,ff_hot
+
+mismatch: setup
+	signoff sim signoff/crossings/crossings.toml untrimmed --corner $(MISMATCH_CORNERS) \
+		--samples 30 --seed $(MISMATCH_SEED) --out build/mismatch/samples -j 2
+	signoff sim signoff/crossings/crossings.toml core_sensitivity --corner $(MISMATCH_CORNERS) \
+		--out build/mismatch/sensitivity -j 2
+	@echo "untrimmed master current, schematic, seed $(MISMATCH_SEED)"
+	$(PY) measure/mismatch.py build/mismatch/samples/spec/untrimmed --samples 30 \
+		--sensitivity build/mismatch/sensitivity/spec/core_sensitivity
 
 pending:
 	@echo "signoff/pending (open items):"
