@@ -10,7 +10,7 @@ RTL := rtl/trim_logic.sv rtl/trim_cosim.sv
 BENCH ?= macro
 CORNER ?= tt
 
-.PHONY: all setup rtl macro sim test check pending clean layout layout-png mismatch
+.PHONY: all setup rtl macro sim test check pending clean layout layout-png mismatch crossings
 
 all: rtl
 
@@ -37,7 +37,7 @@ sim: setup rtl
 test: setup
 	$(PY) -m pytest -q tests
 
-check: setup rtl test
+check: setup rtl layout test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(PY) measure/run_times.py build/signoff/revtrim || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
@@ -66,6 +66,12 @@ mismatch: setup
 	@echo "untrimmed master current, schematic, seed $(MISMATCH_SEED)"
 	$(PY) measure/mismatch.py build/mismatch/samples/spec/untrimmed --samples 30 \
 		--sensitivity build/mismatch/sensitivity/spec/core_sensitivity
+
+# each block's shortest benches at the crossings of the specification's ranges
+CROSSING_BENCHES := dac comparator itest_loop loop trim_loop trim_settle startup trim_sweep macro
+
+crossings: setup rtl layout
+	signoff sim signoff/crossings/corners.toml $(CROSSING_BENCHES) --out build/crossings -j $(shell nproc)
 
 pending:
 	@echo "signoff/pending (open items):"
