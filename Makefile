@@ -43,10 +43,10 @@ check: setup rtl layout test
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # bgr_core layout, drawn with klayout.db
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= $(PY)
 LAYOUT_SOURCES := layout/bgr_core.py spice/bgr_core.spice spice/ota.spice spice/startup.spice
 
-layout: build/gds/bgr_core.gds
+layout: setup build/gds/bgr_core.gds
 
 build/gds/bgr_core.gds: $(LAYOUT_SOURCES)
 	$(PYTHON_EXE) layout/bgr_core.py

@@ -1,4 +1,4 @@
-bgr_core loop gain, broken between ota_out and vgp, into the trim mirror and dac_bias
+bgr_core loop gain and untrimmed master current, the loop broken between ota_out and vgp, into the trim mirror and dac_bias
 
 .include $ROOT/spice/trim_mirror.spice
 .include $ROOT/spice/dac_bias.spice
@@ -16,8 +16,12 @@ vinj vgp ota_out dc 0 ac 1
 iinj 0 vgp dc 0 ac 0
 
 .control
-save vgp ota_out vinj#branch
+save vgp ota_out vinj#branch @m.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
 op
+
+* untrimmed master current, the loop closed through vinj at dc
+let untrimmed_ua = @m.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+echo "untrimmed_ua = $&untrimmed_ua"
 
 * voltage injection
 ac dec 20 1 100meg
