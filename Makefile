@@ -59,9 +59,9 @@ MISMATCH_SEED ?= 11
 MISMATCH_CORNERS := tt,ss_cold,ff_hot
 
 mismatch: setup
-	signoff sim signoff/crossings/crossings.toml untrimmed --corner $(MISMATCH_CORNERS) \
+	signoff sim signoff/extra/mismatch.toml untrimmed --corner $(MISMATCH_CORNERS) \
 		--samples 30 --seed $(MISMATCH_SEED) --out build/mismatch/samples -j 2
-	signoff sim signoff/crossings/crossings.toml core_sensitivity --corner $(MISMATCH_CORNERS) \
+	signoff sim signoff/extra/mismatch.toml core_sensitivity --corner $(MISMATCH_CORNERS) \
 		--out build/mismatch/sensitivity -j 2
 	@echo "untrimmed master current, schematic, seed $(MISMATCH_SEED)"
 	$(PY) measure/mismatch.py build/mismatch/samples/spec/untrimmed --samples 30 \
@@ -71,7 +71,7 @@ mismatch: setup
 CROSSING_BENCHES := dac comparator itest_loop loop trim_loop trim_settle startup trim_sweep macro
 
 crossings: setup rtl layout
-	signoff sim signoff/crossings/corners.toml $(CROSSING_BENCHES) --out build/crossings -j $(shell nproc)
+	signoff sim signoff/extra/crossings.toml $(CROSSING_BENCHES) --out build/crossings -j $(shell nproc)
 
 pending:
 	@echo "signoff/pending (open items):"

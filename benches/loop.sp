@@ -1,41 +1,24 @@
-bgr_core loop gain, broken between ota_out and vgp
+bgr_core loop gain on its own load, broken between ota_out and vgp
 
 .include $ROOT/spice/bgr_core.spice
-
-* icore into a turnaround like the trim mirror's, 5 units in and 10 out
-.subckt turnaround in out vss
-xb1 m1 in vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc1 in in m1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb2 m2 in vss vss sky130_fd_pr__nfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xc2 out in m2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-.ends
-
-vdd vdd 0 {vdd}
-
-xdut vdd 0 ota_out vgp icore ibias line sense bgr_core
-
-* next stages
-xturn icore ref 0 turnaround
-xref ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xfol vdd ref line 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink line icore 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cline line 0 100p
-xsense sense line vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xbias ibias ibias level 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xlevel level ibias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.include $ROOT/spice/trim_mirror.spice
+.include $ROOT/spice/dac_bias.spice
+.include $ROOT/spice/comparator.spice
+.include $ROOT/benches/core_wiring.inc
 
 * loop break, voltage and current injection
 vinj vgp ota_out dc 0 ac 1
 iinj 0 vgp dc 0 ac 0
 
+.options klu
 .control
-save vgp ota_out xdut.va xdut.vb vinj#branch
+save vgp ota_out xcore.va xcore.vb vinj#branch
 op
 
 * voltage injection
 ac dec 20 1 100meg
 let tv = -v(ota_out)/v(vgp)
-let ota = v(ota_out)/(v(xdut.vb) - v(xdut.va))
+let ota = v(ota_out)/(v(xcore.vb) - v(xcore.va))
 
 * current injection
 alter vinj acmag = 0

@@ -4,19 +4,19 @@
 .subckt bgr_core VDD VSS ota_out vgp icore ibias kick sense
 
 * mirror, two units a branch
-XMA1 sa vgp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion, sigma 1.5 mV
-XMA2 sa vgp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion, sigma 1.5 mV
+XMA1 sa vgp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ moderate inversion, sigma 0.3 mV
+XMA2 sa vgp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ moderate inversion, sigma 0.3 mV
 XMA3 va VSS sa VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, gate at vss leaves 0.4 V at ss
 XMA4 va VSS sa VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, gate at vss leaves 0.4 V at ss
-XMB1 sb vgp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion, sigma 1.5 mV
-XMB2 sb vgp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion, sigma 1.5 mV
+XMB1 sb vgp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ moderate inversion, sigma 0.3 mV
+XMB2 sb vgp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ moderate inversion, sigma 0.3 mV
 XMB3 vb VSS sb VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, gate at vss leaves 0.4 V at ss
 XMB4 vb VSS sb VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, gate at vss leaves 0.4 V at ss
-XMC1 sc vgp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion, sigma 1.5 mV
-XMC2 sc vgp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion, sigma 1.5 mV
+XMC1 sc vgp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ moderate inversion, sigma 0.3 mV
+XMC2 sc vgp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ moderate inversion, sigma 0.3 mV
 XMC3 icore VSS sc VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, gate at vss leaves 0.4 V at ss
 XMC4 icore VSS sc VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, gate at vss leaves 0.4 V at ss
-XMD1 sd vgp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
+XMD1 sd vgp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one unit
 XMD2 ibias VSS sd VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 
 * pnp 1:8
@@ -104,14 +104,14 @@ XC1 vgp VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ sets the loop bandwidth
 xstart VDD VSS vgp vbn vcn kick sense startup
 
 * wire estimates
-cw_vgp vgp VSS 30f
-cw_va va VSS 15f
-cw_vb vb VSS 15f
+cw_vgp vgp VSS 60f
+cw_va va VSS 25f
+cw_vb vb VSS 25f
 cw_ve2 ve2 VSS 10f
-cw_sa sa VSS 3f
-cw_sb sb VSS 3f
-cw_sc sc VSS 3f
-cw_sd sd VSS 3f
+cw_sa sa VSS 6f
+cw_sb sb VSS 6f
+cw_sc sc VSS 6f
+cw_sd sd VSS 4f
 cw_icore icore VSS 10f
 cw_ibias ibias VSS 10f
 .ends bgr_core
