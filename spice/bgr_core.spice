@@ -102,16 +102,4 @@ XC1 vgp VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ sets the loop bandwidth
 
 * start-up
 xstart VDD VSS vgp vbn vcn kick sense startup
-
-* wire estimates
-cw_vgp vgp VSS 60f
-cw_va va VSS 25f
-cw_vb vb VSS 25f
-cw_ve2 ve2 VSS 10f
-cw_sa sa VSS 6f
-cw_sb sb VSS 6f
-cw_sc sc VSS 6f
-cw_sd sd VSS 4f
-cw_icore icore VSS 10f
-cw_ibias ibias VSS 10f
 .ends bgr_core

@@ -32,18 +32,4 @@ XMP5 p5 x VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=11 ad=1.595 as=1.595 pd=11.58 
 XMP6 p6 x VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=11 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ load mirror, 60 um2, sigma 0.76 mV
 XMP7 x vcp p5 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide cascode, low vsg
 XMP8 out vcp p6 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide cascode, low vsg
-
-* wire estimates
-cw_g1 g1 VSS 4f
-cw_t1 t1 VSS 6f
-cw_tail tail VSS 10f
-cw_f1 f1 VSS 8f
-cw_f2 f2 VSS 8f
-cw_x x VSS 5f
-cw_p5 p5 VSS 2f
-cw_p6 p6 VSS 2f
-cw_out out VSS 10f
-cw_vbn vbn VSS 10f
-cw_vcn vcn VSS 10f
-cw_vcp vcp VSS 5f
 .ends ota

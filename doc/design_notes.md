@@ -18,6 +18,16 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Slow sense node.** An eight-high NMOS stack on sense added about 1 pF and 1 us of delay. Small devices and a diode-loaded sense node replaced it.
 
+**Untrimmed spread of 6% a sigma.** With 16 um2 sinks and mirror units and 8 um2 loads, the OTA's sinks, loads and pair referred several millivolts to the core, and the untrimmed master spread 6.2% a sigma at tt over 30 seeds. The pair is now 72 by 8 um (lvt) on a tail of one full core unit, the folded sinks 6.5 by 20 um, the loads 5.5 by 11 um and the mirror units 20 by 20 um. `make mismatch` (seed 11, 30 samples a corner, schematic) gives 1.13% at tt, 1.19% at ss_cold and 1.04% at ff_hot, with every sample between 0.868 and 1.127 uA.
+
+**Sinks kept in weak inversion.** Sinks at gm/Id of about 7 mirrored from the vbn diode would lift vbn and vcn by 0.15 to 0.2 V, and the start-up detector trips on vcn. The sinks stay in weak inversion at 130 um2, and the larger pair gm holds their share to about 0.7%.
+
+**No model above L = 20 um.** A sink of L = 24 um gave "could not find a valid modelname", because the kit's bins stop at L = 20.2 um. The sinks and their diode are 20 um long and take their area from width.
+
+**Crossover lost to gate area on vgp.** Full-size mirror units for the tail and bias stacks put about 3,300 um2 of gate on vgp and the core loop crossed at 27 kHz. Those stacks are now shorter, narrower devices at the same ratio. The loop on its real load (trim_mirror, dac_bias and the comparator as wired at the top level) gives 81.2, 80.9 and 81.5 degrees at tt, ss_cold and ff_hot, crossing near 29 kHz (loop bench, schematic).
+
+**Sensitivity vector lost at each operating point.** The sensitivity deck read a device's threshold shift into a vector, which disappeared with the analysis that made it. The value is kept in a `set` variable.
+
 ## trim_mirror
 
 **No model bin for a 70 um unit.** The kit's pfet_01v8 bins stop at L = 20 um, so a 0.42 by 70 um device does not netlist. Each unit is three 0.42 by 20 um devices in series (0.42 by 60 um, gm/Id about 8).
@@ -42,6 +52,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **ITEST loop margin at small pin capacitance.** The ITEST regulator had 45 degrees with a 10 pF pin. A 40 pF MIM on the pin and a stronger follower pull-up raised it to 54 degrees at tt.
 
+**ITEST capacitor kept.** Without the 40 pF MIM on the pin the ITEST regulator holds 50.2, 45.4 and 26.4 degrees at tt, ss_cold and ff_hot with a 10 pF pin (itest_loop, schematic copy of the comparator without the MIM). A follower pull-up two and three times stronger raised the crossover along with the gate pole (42.8 and 35.6 degrees at tt), and a feedforward MIM of 5 to 20 pF from the pin to the sink gates left ff_hot at 27.4 to 32.6 degrees. The pole that limits ff_hot was not isolated, so the pin capacitor stays, and the regulator holds 54 degrees or more with it.
+
+**Trip measure lost under a wrong polarity.** The static trip point was read on a falling cmp edge only, so a comparator of the wrong polarity ended the run with a failed measure instead of a figure. The trip is read on the first crossing in either direction, and sign_errors judges the polarity.
+
 ## dac_bias and bias_dac
 
 **Mirror drains near 5 mV.** The first bottom device of the vcn diode (lvt, 8 by 1 um) was strongly on and pushed the reference into triode (vbn 0.74 V, full scale 4.7 uA). A regular-threshold device of 1 by 6 um now drops about 0.15 V.
@@ -51,6 +65,22 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Slow DAC gate line.** With 2 by 16 um units the master current needed 19 us to charge the three DACs' gates. Units of 1 by 16 um keep sigma near 1.4% and take about 11 us.
 
 **Channel load out of compliance.** A pfet_01v8 channel mirror of W 4 um and L 2 um put the pin at 0.26 V at ss_cold and 6.3 uA. The bench's channel mirror is pfet_01v8_lvt, which holds the pin between 0.70 and 1.28 V.
+
+## bgr_core layout
+
+**Contact spacing.** A contact pitch of 0.34 um left 0.17 um between contacts (ct.2, mcon.2). Contacts are placed on a 0.36 um pitch.
+
+**Lone via pad on metal 3.** The via pad under the MIM top plate's connection was below the minimum area (m3.6). It is a 0.5 um square.
+
+**Latch-up distance.** Magic's 15 um rule (LU.2, LU.3) flagged 20 um long devices whose drains lay far from the only tap. Every row has a tap at each end, as tall as the row.
+
+**Off-grid contacts.** With other device sizes, contacts and gate pads landed off the 5 nm grid. Contact centres, the first contact column and the gate centre are snapped to the grid.
+
+**Crossing tracks between rows.** Rows of different heights side by side each had their own routing channel, so metal 2 tracks crossed (m2.2 and a short from VDD to vgp). Each shelf of rows has one channel at its top.
+
+**Estimated wire loads refused.** LVS of the drawn core stopped on the schematic's estimated wire capacitors, which cannot be drawn. bgr_core, ota and startup carry no estimates now, since the extraction gives the core's wiring.
+
+**Resistor length is compared.** A layout slip planned for the planted fault, R1 drawn at half its length, is caught by LVS, which joins series resistors and compares their length within 1%. The planted layout fault draws the icore leg of the core mirror as ten 2 um fingers instead of one 20 um finger, which LVS merges back to the schematic's width but which carries 80% more current in the kit's models.
 
 ## Top level and benches
 
