@@ -52,9 +52,11 @@ xmo mid search VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 xop cmp mid VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xon cmp mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* off state, pin to VSS and every current stopped
-xti itest searchb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm to VSS
-xtg ng searchb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* off state, every current stopped and the pin on the input stack as a diode
+* The pin rests a little above its regulated level, and the regulator pulls it down
+* within microseconds of SEARCH. Charging the pin from 0 V on the tester current took
+* up to 45 us at ff and 1.62 V, past the first decision.
+xti itest searchb ng VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input stack as a diode
 
 * wires
 cw_cn icopy VSS 5f
