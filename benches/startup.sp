@@ -1,4 +1,4 @@
-bgr_core start-up with trim_mirror, dac_bias and the three dacs, master current timed
+bgr_core start-up with trim_mirror, dac_bias and the three dacs, master current timed at trim codes 0 and 63
 
 .include $ROOT/spice/bgr_core.spice
 .include $ROOT/spice/trim_mirror.spice
@@ -8,18 +8,24 @@ bgr_core start-up with trim_mirror, dac_bias and the three dacs, master current 
 .param ramp=10u
 .param up=0
 .param settle=60u
+.param trim=0
 
-* supply, ramped from zero or already up
-vdd vdd 0 pwl(0 {up*vdd} {ramp} {vdd} {ramp+settle} {vdd})
+* supply, ramped or already up
+* A ramp starts at 50 mV, where no device conducts yet. Below it at ff_hot the floating nodes inside
+* the series stacks (trim units, start-up detector) cost the solver thousands of iterations, and
+* some offset cases never left the first microsecond.
+.param vstart=50m
+vdd vdd 0 pwl(0 {max(up*vdd, vstart)} {ramp} {vdd} {ramp+settle} {vdd})
 
-* search low and trim code 25, held by buffers
+* search low, every trim bit at the trim parameter, held by buffers
+etrim trim_level 0 vdd 0 {trim}
 xbs 0 0 0 vdd vdd search sky130_fd_sc_hd__buf_2
-xb5 0 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_2
-xb4 vdd 0 0 vdd vdd c4 sky130_fd_sc_hd__buf_2
-xb3 vdd 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_2
-xb2 0 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_2
-xb1 0 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_2
-xb0 vdd 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
+xb5 trim_level 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_2
+xb4 trim_level 0 0 vdd vdd c4 sky130_fd_sc_hd__buf_2
+xb3 trim_level 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_2
+xb2 trim_level 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_2
+xb1 trim_level 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_2
+xb0 trim_level 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
 
 * blocks wired as at the top level
 xcore vdd 0 vgp vgp icore ibias vtrim sense bgr_core
@@ -61,6 +67,8 @@ set lowest = 1e3
 set fast = 0
 set slow = 0
 set zero = 0
+set fast_code0 = 0
+set fast_code63 = 0
 
 * input offset of 4 sigma on one device, pair sigma from 10.9 mV um over 12 by 12 um
 let offset = 4*sqrt(2)*10.9m/12
@@ -68,10 +76,15 @@ let negative = -offset
 set plus = $&offset
 set minus = $&negative
 
-* every case is judged against the operating point at its own offset
+* every case is judged against the operating point at its own code and offset
 * alter loses the temperature shift of a threshold, so both input devices are altered
 * and the pair keeps only the intended difference
-foreach offset 0 $plus $minus
+* rusage follows every analysis because reset clears the analysis time
+foreach code 0 63
+  let level = $code / 63
+  set trim = $&level
+  foreach offset 0 $plus $minus
+    alterparam trim = $trim
     alterparam up=1
     alterparam ramp=10u
     reset
@@ -81,9 +94,10 @@ foreach offset 0 $plus $minus
       alter @m.xcore.xota.xmi2.msky130_fd_pr__pfet_01v8_lvt[delvto] = 0
     end
     op
+    rusage time
     let iop = @m.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
     set iop = $&iop
-    echo "operating point, offset $offset V: master $&iop A"
+    echo "operating point, code $code, offset $offset V: master $&iop A"
 
     * 10 us ramp
     alterparam up=0
@@ -94,7 +108,8 @@ foreach offset 0 $plus $minus
       alter @m.xcore.xota.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $offset
       alter @m.xcore.xota.xmi2.msky130_fd_pr__pfet_01v8_lvt[delvto] = 0
     end
-    tran 200n 80u
+    tran 1u 80u
+    rusage time
     let im = @m.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
     let last = length(im) - 1
     let final = im[last]
@@ -111,7 +126,13 @@ foreach offset 0 $plus $minus
     if late > $fast
       set fast = $&late
     end
-    echo "10 us ramp, offset $offset V: master $&final A, ratio $&ratio, within 5% from $&late us"
+    if $code = 0 and late > $fast_code0
+      set fast_code0 = $&late
+    end
+    if $code = 63 and late > $fast_code63
+      set fast_code63 = $&late
+    end
+    echo "10 us ramp, code $code, offset $offset V: master $&final A, ratio $&ratio, within 5% from $&late us"
 
     * 1 ms ramp
     alterparam up=0
@@ -122,7 +143,8 @@ foreach offset 0 $plus $minus
       alter @m.xcore.xota.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $offset
       alter @m.xcore.xota.xmi2.msky130_fd_pr__pfet_01v8_lvt[delvto] = 0
     end
-    tran 5u 1.08m
+    tran 20u 1.08m
+    rusage time
     let im = @m.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
     let last = length(im) - 1
     let final = im[last]
@@ -139,7 +161,7 @@ foreach offset 0 $plus $minus
     if late > $slow
       set slow = $&late
     end
-    echo "1 ms ramp, offset $offset V: master $&final A, ratio $&ratio, within 5% from $&late us"
+    echo "1 ms ramp, code $code, offset $offset V: master $&final A, ratio $&ratio, within 5% from $&late us"
 
     * zero-current start at no offset, supply up and the mirror gates at the rail
     if $offset = 0
@@ -147,7 +169,8 @@ foreach offset 0 $plus $minus
       alterparam ramp=1n
       reset
       save @m.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
-      tran 200n 70u
+      tran 1u 70u
+      rusage time
       let im = @m.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
       let last = length(im) - 1
       let final = im[last]
@@ -164,15 +187,16 @@ foreach offset 0 $plus $minus
       if late > $zero
         set zero = $&late
       end
-      echo "zero-current start, offset $offset V: master $&final A, ratio $&ratio, within 5% from $&late us"
-
+      echo "zero-current start, code $code, offset $offset V: master $&final A, ratio $&ratio, within 5% from $&late us"
     end
+  end
 end
 
 echo "startup_us = $fast"
+echo "startup_code0_us = $fast_code0"
+echo "startup_code63_us = $fast_code63"
 echo "startup_slow_us = $slow"
 echo "startup_zero_us = $zero"
 echo "settled_ratio = $lowest"
-rusage time
 .endc
 .end

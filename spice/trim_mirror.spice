@@ -48,23 +48,37 @@ xb d g vdd trim_unit_x32
 
 * turnaround unit, cascode gate tied to the input
 .subckt turn_unit d g vss
-xb m g vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, about 98 nA
-xc d g m vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low vt, leaves about 0.17 V on xb
+xb1 m1 g vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series, 4 by 32, four times the area at the same density
+xb2 m g m1 vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc d g m vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low vt, leaves about 0.17 V on the pair
 .ends
 
-* gate switch, line when on and supply when off
-.subckt trim_gate g line enable vdd vss
-xn g enable line vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes the line, no dc current
-xp g enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the gates at the supply
-c1 g vss 5f $ wire
+* bias unit, about 98 nA
+* No cascode: near zero supply at ff_hot a cascode's source node floats a millivolt below VSS and
+* the transient solver stalls on it, and a bias sink needs no output resistance.
+.subckt turn_bias d g vss
+xb d g vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
-* drain steering of one copy bit
-.subckt trim_steer d out bit vdd vss
-xpi bitb bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local complement
-xni bitb bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnout out bit d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ to the copy output
-xndump vss bitb d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ to the dump
+* drain steering, to the output while the enable is high and to the dump otherwise
+.subckt trim_steer d out dump enable vdd vss
+xpi enableb enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local complement
+xni enableb enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnout out enable d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage at 70 C
+xndump dump enableb d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+c1 d vss 5f $ wire
+.ends
+
+* copy bit steering, to the output only while searching
+.subckt trim_steer_copy d out dump bit search vdd vss
+xpa enableb bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand of the bit and search
+xpb enableb search vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xna enableb bit x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnb x search vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpi enable enableb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xni enable enableb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnout out enable d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xndump dump enableb d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 c1 d vss 5f $ wire
 .ends
 
@@ -87,23 +101,38 @@ xto8 ref icore VSS turn_unit
 xto9 ref icore VSS turn_unit
 xto10 ref icore VSS turn_unit
 
-* line regulator
+* line driver
+* The follower pulls the line up. xpe wakes as ref falls when the line sits high, so the
+* pull-down grows with the error instead of slewing at the 0.2 uA bias of xtf.
 xfol VDD ref vreg VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vt follower, keeps the diode cascodes saturated
-xtf1 vreg icore VSS turn_unit
-xtf2 vreg icore VSS turn_unit
-xrz ref rz VSS sky130_fd_pr__res_high_po w=0.35 l=550 $ 0.5 MOhm damping, sets the line crossover near 110 kHz
-xcz rz VSS sky130_fd_pr__cap_mim_m3_1 w=71 l=71 $ 10 pF, zero near 32 kHz, 60 deg left and a 5 us tail
+xtf1 vreg icore VSS turn_bias
+xtf2 vreg icore VSS turn_bias
+xpe pdg ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tens of nA at rest, about 2 uA with ref collapsed
+xpm pdg pdg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpd vreg pdg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* line damping
+xrz ref rz VSS sky130_fd_pr__res_high_po w=0.35 l=770 $ 0.7 MOhm, crossover 60 to 115 kHz
+xcz rz VSS sky130_fd_pr__cap_mim_m3_1 w=71 l=71 $ 10 pF
 
 * damping precharge
-* The line follows the supply during the ramp, so xpre charges rz to about a Vgs below it and the
-* damping capacitor needs little charge from the diode once the kick ends. It is off by about 0.5 V
-* once the line is regulated.
-xpre VDD vtrim rz VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt for the highest precharge, charges 10 pF within the ramp
+* While the kick pulls the line, the diode is off and ref collapses. xpre then holds rz near a
+* Vgs below the supply, close to its level in operation, until the sense current passes about
+* 60% of its final value. Without it the collapse drained the damping capacitor and the master
+* overshot by half after every start.
+xpre VDD hold rz VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ carries the 2 uA that the collapsed ref draws
+xhp1 hp vcp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 28 nA
+xhp2 hold vcp hp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhn hold sense VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 times the sense diode
+xhc hold VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ lifts hold with a supply ramp
 
 * cascode bias
-xtb vcp icore VSS turn_unit
+xtb vcp icore VSS turn_bias
 xbd vcp vcp VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit current density, so units keep 0.35 V
 xcb vcp VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ quiet cascode gates
+
+* dump for steered current
+xdump dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sits 0.1 V from imaster and icopy
 
 * reference diode, 140 units
 xd128 sd vtrim VDD trim_unit_x64
@@ -112,58 +141,62 @@ xd8 sd vtrim VDD trim_unit_x8
 xd4 sd vtrim VDD trim_unit_x4
 xkd ref vcp sd VDD sky130_fd_pr__pfet_01v8 w=58.8 l=1 ad=17.052 as=17.052 pd=118.18 ps=118.18 $ 0.42 um a unit, equal unit drain voltages
 
-* master, 115 units and bits
+* master, 115 units
 xm64 sm vtrim VDD trim_unit_x64
 xm32 sm vtrim VDD trim_unit_x32
 xm16 sm vtrim VDD trim_unit_x16
 xm2 sm vtrim VDD trim_unit_x2
 xm1 sm vtrim VDD trim_unit
 xkm imaster vcp sm VDD sky130_fd_pr__pfet_01v8 w=48.3 l=1 ad=14.007 as=14.007 pd=97.18 ps=97.18 $ scaled as the diode cascode
-xmb0 sm0 gm0 VDD trim_unit
-xmb1 sm1 gm1 VDD trim_unit_x2
-xmb2 sm2 gm2 VDD trim_unit_x4
-xmb3 sm3 gm3 VDD trim_unit_x8
-xmb4 sm4 gm4 VDD trim_unit_x16
-xmb5 sm5 gm5 VDD trim_unit_x32
-xkm0 imaster vcp sm0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkm1 imaster vcp sm1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xkm2 imaster vcp sm2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xkm3 imaster vcp sm3 VDD sky130_fd_pr__pfet_01v8 w=3.36 l=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xkm4 imaster vcp sm4 VDD sky130_fd_pr__pfet_01v8 w=6.72 l=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xkm5 imaster vcp sm5 VDD sky130_fd_pr__pfet_01v8 w=13.44 l=1 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xgm0 gm0 vtrim c0 VDD VSS trim_gate
-xgm1 gm1 vtrim c1 VDD VSS trim_gate
-xgm2 gm2 vtrim c2 VDD VSS trim_gate
-xgm3 gm3 vtrim c3 VDD VSS trim_gate
-xgm4 gm4 vtrim c4 VDD VSS trim_gate
-xgm5 gm5 vtrim c5 VDD VSS trim_gate
 
-* copy, 114.5 units and bits, gates on the line only while searching
-xgc gcopy vtrim search VDD VSS trim_gate
-xc64 sc gcopy VDD trim_unit_x64
-xc32 sc gcopy VDD trim_unit_x32
-xc16 sc gcopy VDD trim_unit_x16
-xc2 sc gcopy VDD trim_unit_x2
-xch sc gcopy VDD trim_half
-xkc icopy vcp sc VDD sky130_fd_pr__pfet_01v8 w=48.09 l=1 ad=13.9461 as=13.9461 pd=96.76 ps=96.76 $ scaled as the diode cascode
-xcb0 sc0 gcopy VDD trim_unit
-xcb1 sc1 gcopy VDD trim_unit_x2
-xcb2 sc2 gcopy VDD trim_unit_x4
-xcb3 sc3 gcopy VDD trim_unit_x8
-xcb4 sc4 gcopy VDD trim_unit_x16
-xcb5 sc5 gcopy VDD trim_unit_x32
-xkc0 dc0 vcp sc0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ own cascode ahead of the steering
+* master bits
+xmb0 sm0 vtrim VDD trim_unit
+xmb1 sm1 vtrim VDD trim_unit_x2
+xmb2 sm2 vtrim VDD trim_unit_x4
+xmb3 sm3 vtrim VDD trim_unit_x8
+xmb4 sm4 vtrim VDD trim_unit_x16
+xmb5 sm5 vtrim VDD trim_unit_x32
+xkm0 dm0 vcp sm0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkm1 dm1 vcp sm1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkm2 dm2 vcp sm2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xkm3 dm3 vcp sm3 VDD sky130_fd_pr__pfet_01v8 w=3.36 l=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xkm4 dm4 vcp sm4 VDD sky130_fd_pr__pfet_01v8 w=6.72 l=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xkm5 dm5 vcp sm5 VDD sky130_fd_pr__pfet_01v8 w=13.44 l=1 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xsm0 dm0 imaster dump c0 VDD VSS trim_steer
+xsm1 dm1 imaster dump c1 VDD VSS trim_steer
+xsm2 dm2 imaster dump c2 VDD VSS trim_steer
+xsm3 dm3 imaster dump c3 VDD VSS trim_steer
+xsm4 dm4 imaster dump c4 VDD VSS trim_steer
+xsm5 dm5 imaster dump c5 VDD VSS trim_steer
+
+* copy, 114.5 units, steered to the comparator only while searching
+xc64 sc vtrim VDD trim_unit_x64
+xc32 sc vtrim VDD trim_unit_x32
+xc16 sc vtrim VDD trim_unit_x16
+xc2 sc vtrim VDD trim_unit_x2
+xch sc vtrim VDD trim_half
+xkc dc vcp sc VDD sky130_fd_pr__pfet_01v8 w=48.09 l=1 ad=13.9461 as=13.9461 pd=96.76 ps=96.76 $ scaled as the diode cascode
+xsc dc icopy dump search VDD VSS trim_steer
+
+* copy bits
+xcb0 sc0 vtrim VDD trim_unit
+xcb1 sc1 vtrim VDD trim_unit_x2
+xcb2 sc2 vtrim VDD trim_unit_x4
+xcb3 sc3 vtrim VDD trim_unit_x8
+xcb4 sc4 vtrim VDD trim_unit_x16
+xcb5 sc5 vtrim VDD trim_unit_x32
+xkc0 dc0 vcp sc0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkc1 dc1 vcp sc1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xkc2 dc2 vcp sc2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xkc3 dc3 vcp sc3 VDD sky130_fd_pr__pfet_01v8 w=3.36 l=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xkc4 dc4 vcp sc4 VDD sky130_fd_pr__pfet_01v8 w=6.72 l=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 xkc5 dc5 vcp sc5 VDD sky130_fd_pr__pfet_01v8 w=13.44 l=1 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xsc0 dc0 icopy c0 VDD VSS trim_steer
-xsc1 dc1 icopy c1 VDD VSS trim_steer
-xsc2 dc2 icopy c2 VDD VSS trim_steer
-xsc3 dc3 icopy c3 VDD VSS trim_steer
-xsc4 dc4 icopy c4 VDD VSS trim_steer
-xsc5 dc5 icopy c5 VDD VSS trim_steer
+xsc0 dc0 icopy dump c0 search VDD VSS trim_steer_copy
+xsc1 dc1 icopy dump c1 search VDD VSS trim_steer_copy
+xsc2 dc2 icopy dump c2 search VDD VSS trim_steer_copy
+xsc3 dc3 icopy dump c3 search VDD VSS trim_steer_copy
+xsc4 dc4 icopy dump c4 search VDD VSS trim_steer_copy
+xsc5 dc5 icopy dump c5 search VDD VSS trim_steer_copy
 
 * start-up sense, 4 units
 xs4 ss vtrim VDD trim_unit_x4
@@ -175,9 +208,12 @@ cw_vcp vcp VSS 50f
 cw_sd sd VSS 20f
 cw_sm sm VSS 20f
 cw_sc sc VSS 20f
-cw_vtrim vtrim VSS 300f
-cw_gcopy gcopy VSS 100f
-cw_imaster imaster VSS 80f
-cw_icopy icopy VSS 80f
+cw_dc dc VSS 10f
+cw_dump dump VSS 40f
+cw_pdg pdg VSS 5f
+cw_hold hold VSS 5f
+cw_vtrim vtrim VSS 400f
+cw_imaster imaster VSS 60f
+cw_icopy icopy VSS 60f
 cw_icore icore VSS 20f
 .ends
