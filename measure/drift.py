@@ -6,61 +6,15 @@ held points. Those run on the blocks alone with the code on the trim mirror's in
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from measure.spice_runs import COSIM, MeasureError, deck, expand, simulate, with_local_cosim
 
 TEMPERATURES = (0.0, 27.0, 70.0)
 SUPPLIES = (1.62, 1.80, 1.98)
 TARGET = 1.00
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-COSIM = "trim_cosim.vvp"
-
-
-class MeasureError(Exception):
-    pass
-
-
-def expand(path, root, parents=()):
-    """The deck's text with the project's .include files read in and $ROOT filled, less titles and .end cards."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no file {path}")
-    if path.resolve() in parents:
-        raise MeasureError(f"{path} includes itself")
-    lines = path.read_text().replace("$ROOT", str(root)).split("\n")
-    if path.suffix == ".sp":
-        lines = lines[1:]
-    out = []
-    for line in lines:
-        match = re.match(r"""\s*\.inc\w*\s+['"]?([^'"\s]+)""", line, re.I)
-        if match:
-            target = Path(match[1]) if Path(match[1]).is_absolute() else path.parent / match[1]
-            out.append(expand(target, root, (*parents, path.resolve())))
-        elif line.strip().lower() != ".end":
-            out.append(line)
-    return "\n".join(out)
-
-
-def deck(title, header, netlist, kit_cells, body, extra=""):
-    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{kit_cells}"', body, extra, ".end", ""])
-
-
-def with_local_cosim(text, root):
-    """ngspice lowers the case of a path in sim_args, so the compiled logic is linked beside the deck."""
-    return text.replace(f"{root}/build/rtl/{COSIM}", COSIM)
-
-
-def simulate(folder, name, text):
-    path = Path(folder, f"{name}.sp")
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    Path(folder, f"{name}.log").write_text(log)
-    problems = [line for line in log.split("\n") if re.match(r"\s*(Error|ERROR|Fatal|FATAL)\b|\s*error:", line)]
-    if done.returncode != 0 or problems:
-        raise MeasureError(f"ngspice failed on {name} (exit {done.returncode}): {problems[:1]}; see {folder}/{name}.log")
-    return log
 
 
 def parse_code(text):
