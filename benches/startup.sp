@@ -70,7 +70,8 @@ set zero = 0
 set fast_code0 = 0
 set fast_code63 = 0
 
-* input offset of 4 sigma on one device, pair sigma from 10.9 mV um over 12 by 12 um
+* input offset of 5.1 mV on one device: 4 sigma of a 12 by 12 um pair at 10.9 mV um, and about
+* 8 sigma of the present 576 um2 pair
 let offset = 4*sqrt(2)*10.9m/12
 let negative = -offset
 set plus = $&offset

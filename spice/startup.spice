@@ -48,15 +48,4 @@ XMK2 kick strongg VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=8 ad=0.348 as=0.348 pd
 XMK3 kick weakg k3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch
 XMK4 k3 VDD k4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long stack, about 1.2 uA for a slow final approach
 XMK5 k4 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stack
-
-* wire estimates
-cw_det det VSS 5f
-cw_rep rep VSS 3f
-cw_sense sense VSS 10f
-cw_weak weak VSS 3f
-cw_strongg strongg VSS 3f
-cw_weakg weakg VSS 3f
-cw_kick kick VSS 20f
-cw_wp wp VSS 3f
-cw_wm wm VSS 3f
 .ends startup
