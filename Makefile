@@ -28,10 +28,10 @@ build/rtl/trim_cosim.vvp: $(RTL)
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
 # whole macro at typical
-macro: setup rtl
-	signoff sim signoff/revtrim.toml macro --corner tt
+macro: setup rtl layout
+	signoff sim signoff/revtrim.toml macro --corner tt --samples 0
 
-sim: setup rtl
+sim: setup rtl layout
 	signoff sim signoff/revtrim.toml $(BENCH) --corner $(CORNER)
 
 test: setup

@@ -36,11 +36,17 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Line regulator nearly unstable.** The follower driving about 100 pF of unit gates formed a two-integrator loop with almost no phase margin. A series resistor and MIM from the diode drain to VSS fixed it: 1 MOhm with 10 pF gave 33 degrees at search low and code 0, and 0.5 MOhm with 20 pF gave 67 to 71 degrees. With the precharge below the capacitor is 10 pF, which gives 60 to 61 degrees.
 
-**trim_sweep operating points are slow.** Every operating point after an `alter` starts cold and falls back to dynamic gmin stepping, about 335 Newton iterations and 2.7 s each over 128 points. A dc sweep is no continuation here: under ngbehavior=hsa, which signoff sets, ngspice redoes the full operating-point solve at every point. Without it, warm starts still fell back to gmin stepping at most codes. The bench therefore takes 7 to 8 CPU-minutes a run, and the cost follows from the 1,500 series devices of the trim units.
+**trim_sweep operating points were slow.** Every operating point after an `alter` starts cold and falls back to dynamic gmin stepping, about 335 Newton iterations and 2.7 s each over 128 points. A dc sweep is no continuation here: under ngbehavior=hsa, which signoff sets, ngspice redoes the full operating-point solve at every point. Without it, warm starts still fell back to gmin stepping at most codes. The bench therefore takes 7 to 8 CPU-minutes a run, and the cost follows from the 1,500 series devices of the trim units.
 
 **Regulator windup at start-up.** While the supply ramps and the kick runs, the line is high, the diode carries no current and the damping capacitor of the line regulator stays at 0 V, against 1.26 V in operation. After the kick only the diode's excess current charged 20 pF through 0.5 MOhm, the follower stayed off, its bias pulled the line 50 to 70 mV low and the master overshot to 1.5 to 2.0 uA (60.7 us to settle at tt). An lvt device gated by the line now precharges the damping node during the ramp, and the capacitor is 10 pF (35.3 us at tt, 41.3 us at ss_cold).
 
-**Line disturbed when the copy array joins.** At SEARCH the copy gates move from VDD onto the line and lift it by about 70 mV. The follower pulls the line down only with its 0.2 uA bias, about 2 mV/us on 100 pF, so at ss_cold the master dips to a third and then rings through the first trial (1.24 uA against 0.93 uA at the first decision in mismatch sample 1). Bit 5 is lost and four of five ss_cold samples end on code 31. Not fixed yet: the line driver needs a pull-down that does not slew at its bias current.
+**Line disturbed when the copy array joins.** At SEARCH the copy gates moved from VDD onto the line and lifted it by about 70 mV (167 mV at ff with high passives), and each trial of a master bit moved its gates too. The follower pulled the line down only with its 0.2 uA bias, so the master rang through the first decisions and bit 5 was lost (code 31 in four of five ss_cold samples). Every unit's gate now sits on the line from power-up and every bit of the master and the copy is steered at the drain by NMOS switches into the output or a dump, with the copy's steering gated by SEARCH. The line driver has a class-AB pull-down that wakes when the diode's drain collapses. The macro at ff with high passives now ends on code 54 at +0.003% (``make crossings``, extracted core), and trim_settle gives 1.49, 0.69 and 0.90 us at tt, ss_cold and ff_hot (``signoff sim signoff/revtrim.toml trim_settle``, extracted core).
+
+**trim_sweep as one transient.** With the arrays' operating point fixed by the drain steering, one transient steps the code through buffered edges every 2 us, SEARCH high for codes 0 to 63 and then low, and reads each code at the end of its slot. A run takes about 31 s of analysis at tt instead of 4.6 to 8.8 minutes. Gear integration is used, because the trapezoidal rule rang on the copy's ammeter between two capacitive nodes.
+
+**Line kicked when SEARCH falls.** The copy's whole current moves from the comparison node to the dump at once, and the comparison node, left floating, is kicked 0.27 V below VSS. The line moves by 7 mV and the master rings for about 40 us at ss_cold (0.94 to 1.026 uA against 0.996 uA settled), so a read 20 to 30 us after SEARCH fell gave +1.0% where the settled master is -0.36%. The macro now reads the master 55 us after SEARCH falls, as a tester must wait before checking the current. The kick itself is not removed yet.
+
+**Slow settling at the ss crossings.** At ss, 0 C and 1.62 V with nominal or low passives (1.01 to 1.19 uA untrimmed), the master and the copy need 8.0 us to settle within 0.1% after a step to code 0, against 3 us, and trim_sweep's 2 us slots then read a step of 2.6 to 2.7% at 31 to 32 (``make crossings``, extracted core). The search itself still ends within 0.33% there. Not fixed yet, and listed in signoff/pending.
 
 ## comparator
 
@@ -55,6 +61,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **ITEST capacitor kept.** Without the 40 pF MIM on the pin the ITEST regulator holds 50.2, 45.4 and 26.4 degrees at tt, ss_cold and ff_hot with a 10 pF pin (itest_loop, schematic copy of the comparator without the MIM). A follower pull-up two and three times stronger raised the crossover along with the gate pole (42.8 and 35.6 degrees at tt), and a feedforward MIM of 5 to 20 pF from the pin to the sink gates left ff_hot at 27.4 to 32.6 degrees. The pole that limits ff_hot was not isolated, so the pin capacitor stays, and the regulator holds 54 degrees or more with it.
 
 **Trip measure lost under a wrong polarity.** The static trip point was read on a falling cmp edge only, so a comparator of the wrong polarity ended the run with a failed measure instead of a figure. The trip is read on the first crossing in either direction, and sign_errors judges the polarity.
+
+**ITEST charging past the first decision.** With the pin tied to VSS while SEARCH was low, the tester's 1 uA had to charge 140 pF (tester and pin MIM) to the regulated level after SEARCH rose. At ff, 70 C and 1.62 V the pin sits at 0.32 V and was still charging at the bit-5 decision, so the search ended on code 31 at -1.78% (``make crossings``). While SEARCH is low the pin now rests on the input stack as a diode, about 0.6 V with 1 uA forced, and the regulator pulls it down within microseconds of SEARCH. The same crossing ends on code 33 at -0.49%.
 
 ## dac_bias and bias_dac
 
@@ -94,6 +102,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Macro transient too slow.** With a 50 ns print step ngspice capped its internal step at 50 ns, and the macro took 6 to 9 CPU-minutes. With KLU and a 0.5 us print step the same search took 2.5 CPU-minutes at tt with the same code and the same current within 20 ppm.
 
-**Start-up with a 1 ms ramp stalls at ff_hot.** The transient makes no progress past about 0.2 us, with or without the DAC loads, KLU, the regulator precharge or a supply floor of 5 or 20%. The 10 us ramp and the zero-current start finish at that corner. Not fixed yet.
+**Start-up with a 1 ms ramp stalls at ff_hot.** The transient makes no progress past about 0.2 us, with or without the DAC loads, KLU, the regulator precharge or a supply floor of 5 or 20%. The 10 us ramp and the zero-current start finished at that corner. With the start-up rebuilt for the larger line (stronger kick, core pull ending at 57 to 70% of the core current, the regulator's damping node held during the kick) the 1 ms case finishes at every corner; the node where the old circuit stalled was not isolated.
 
 **Loop vectors lost between analyses.** Vectors made after an analysis belong to its plot and are not seen from later plots. Decks create the vectors they fill in a loop before the first analysis, in the constants plot.
+
+**Start-up offset cases on the extracted core.** The start-up bench altered the threshold of the OTA pair by device name, and an extracted core has the pair as numbered fingers with numbered nets, so every start-up run on the drawn core stopped with "no such device". The start-up bench is a command (measure/startup.py) that finds the pair in the netlist it is given, as the core's lvt PMOS devices split by gate net, and shifts every finger of a side.
