@@ -92,7 +92,7 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - serious
      - No unit gate moves on the line. Every unit of the diode, master and copy sits on the line from power-up, every bit is steered at the drain by NMOS switches, the copy's fixed units and bits go to a dump while SEARCH is low, and the line driver has a class-AB pull-down. Row trim_settle.
      - trim_settle at every corner (code steps 31 to 32 and back, 31 to 0, 0 to 63 and back); macro at every corner and sample; startup at TRIM 0 and 63; macro at ff with high passives (``make crossings``)
-     - trim_settle 1.49, 0.69 and 0.90 us at tt, ss_cold and ff_hot (extracted core); every macro run of the CI run within -0.71 to +0.51%; code 54 at +0.003% at ff with high passives (``make crossings``)
+     - trim_settle 0.79 us at tt and 7.04 us at ss_cold, missed and pending (CI run); every macro run of the CI run within -0.71 to +0.51%; code 54 at +0.003% at ff with high passives (``make crossings``)
    * - R14
      - The untrimmed master spreads 6% a sigma over mismatch (0.79 to 1.10 uA at tt over 30 seeds), so 5 of 90 samples lie outside 0.80 to 1.20 uA and cannot be trimmed.
      - serious
@@ -104,7 +104,7 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - serious
      - The start-up was resized for the line of about 120 pF (strong pull of 14 uA or more, core pull of 5 to 8 uA ending at 57 to 70% of the core current, weak pull ending near 55% of full sense), and the line regulator's damping node is held near its operating level while the kick runs. The 1 ms ramp now finishes at every corner.
      - startup at every corner, every case, at TRIM 0 and 63, on the extracted core
-     - {R15}
+     - startup_time 23.4 to 40.2 us, settled ratio 0.99986 or more at every corner; 269 to 287 s of analysis a corner, over the 3 CPU-minutes asked (whole ``make check`` of 23 December on a clean clone, extracted core)
    * - R16
      - The nominal search ends beyond half a step (-0.73% at tt on code 27, -0.52% at ff_hot), and the stretch row trim_residual misses.
      - moderate
@@ -116,13 +116,13 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - serious
      - One transient steps the codes through buffered edges, SEARCH high and then low, each unit keeping its three series devices.
      - per-run analysis times of a whole run, printed by ``make check`` (measure/run_times.py)
-     - {R17}
+     - trim_sweep 111 to 159 s of analysis a run; the whole run 124 CPU-minutes of analysis and about 20 minutes on 8 cores (whole ``make check`` of 23 December on a clean clone, extracted core)
    * - R18
      - The core loop bench loaded bgr_core with a hand-made turnaround, reference device and follower, which the macro does not have.
      - moderate
      - The loop bench and the drawn core's core_loop bench load the core with trim_mirror and dac_bias (and, in the loop bench, the comparator) as the top level wires them.
      - loop at every corner; core_loop at every corner in the bgr_core configuration
-     - {R18}
+     - loop 79.6 to 80.1 degrees; core_loop 79.6 to 80.1 degrees (whole ``make check`` of 23 December on a clean clone, extracted core)
    * - R19
      - 40 pF of MIM on the ITEST pin (140 by 140 um) is most of the macro's capacitor area and only bounds the ITEST regulator's crossover at a small pin capacitance.
      - minor
@@ -134,13 +134,13 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - serious
      - The kick's strong pull is 14 uA or more, the weak pull scales with it, and the core pull ends at 57 to 70% of the core current.
      - startup at every corner with TRIM 0 and TRIM 63, on the 10 us and 1 ms ramps and from zero current, with the OTA offset cases
-     - {R20}
+     - startup_time 40.2 us worst, at ss_cold (whole ``make check`` of 23 December on a clean clone, extracted core)
    * - R21
      - A gate-switched bit needs about 21 us to settle to 0.1%, and with the comparator's 15 us that exceeds the 20 us bit period.
      - serious
      - Every bit of both arrays is steered at the drain, so a code step moves no gate. Row trim_settle (3 us).
      - trim_settle at every corner; comparator from the far clamp to half an LSB
-     - trim_settle 1.49 us worst over the corners (extracted core)
+     - trim_settle 7.04 us at ss_cold, missed and on signoff/pending; 0.79 us at tt (CI run, extracted core)
    * - R22
      - The 1.7% core mismatch budget left out the OTA pair and the turnaround, which alone spent it.
      - serious
@@ -152,7 +152,7 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - serious
      - Each unit keeps its three series devices in every bench, trim_sweep runs as one transient, and the cap is judged on measured times.
      - per-run analysis times of a whole run, printed by ``make check``
-     - {R23}
+     - 124 CPU-minutes of analysis in all, the longest run 287 s (startup at ss_cold) (whole ``make check`` of 23 December on a clean clone, extracted core)
    * - R24
      - A copy bit steered by its code bit alone would drive icopy from the TRIM code while SEARCH is low, into a comparator that is off.
      - serious

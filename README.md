@@ -2,7 +2,7 @@
 
 revtrim is a production-trimmed bias hard macro for a multichannel SiPM readout chip on SKY130 (sky130A). It makes one master current of 1.00 uA, trimmed on the tester to within 1.5%, and hands it to a channel through three 6-bit sink DACs with a 100 nA LSB. The DACs bias the channel's current conveyor, its shaper OTA and the shaper's DC feedback loop.
 
-A current-mode (Banba) bandgap core sums a PTAT current, the delta VBE of pnp_05v5 at 1:8 across res_high_po, and a CTAT current, VBE across res_high_po. A folded-cascode OTA with a PMOS input pair closes the core loop, and a kick start-up breaks the zero-current and resistor-only states. A binary-weighted PMOS trim mirror scales the core current by (115 + code)/140. On the tester, a 6-step successive-approximation search compares a copy of the master current with a current forced on ITEST, through a continuous-time current comparator, and finds the code. The tester writes the code to TRIM and lowers SEARCH, which turns the copy array and the comparator off.
+A current-mode (Banba) bandgap core sums a PTAT current, the delta VBE of pnp_05v5 at 1:8 across res_high_po, and a CTAT current, VBE across res_high_po. A folded-cascode OTA with a PMOS input pair closes the core loop, and a kick start-up breaks the zero-current and resistor-only states. A binary-weighted PMOS trim mirror scales the core current by (115 + code)/140. Every unit of its diode, master and copy arrays keeps its gate on the trim line from power-up, and each bit is steered at the drain by NMOS switches, so a code step moves no gate. On the tester, a 6-step successive-approximation search compares a copy of the master current with a current forced on ITEST, through a continuous-time current comparator, and finds the code. The tester writes the code to TRIM and lowers SEARCH, which turns the copy array and the comparator off.
 
 ```
           +-------------------------------+ icore   +-------------+ imaster  +----------+ vbn, vcn  +--------------+
@@ -18,33 +18,54 @@ A current-mode (Banba) bandgap core sums a PTAT current, the delta VBE of pnp_05
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). They are the figures of one whole `signoff run signoff/revtrim.toml` of this configuration (the run that `make check` makes), read from its spec/table.md, at every corner and mismatch sample of the locked limits. A row that is missed or not built yet stands in signoff/pending with its reason.
+The figures below come from one whole `make check` run on a clean clone (23 December, SIGNOFF PASS for bgr_core; revtrim has its misses and unbuilt parts on signoff/pending), read from the spec tables of `signoff run signoff/revtrim.toml` and `signoff run signoff/bgr_core.toml`, at every corner and mismatch sample of the locked limits. bgr_core is drawn, so every bench of both configurations simulates its extracted layout (Magic, capacitance only) with the other blocks as schematics. A row that is missed or not built yet stands in signoff/pending with its reason.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| function_typical, function_corners: trimmed master against 1.00 uA | within 1.5% | -0.73% (code 27) | -0.38% (code 42) | -0.52% (code 11) | macro |
-| trim_accuracy: trimmed at 27 C, 5 mismatch samples a corner | within 1.5% | -0.39 to +0.17% | -9.45 to -0.35%, missed | -0.56 to +0.04% | macro |
-| held_drift: held code, 0 to 70 C, 1.62 to 1.98 V | 4% | 1.04% | 7.43%, missed | 0.64% | drift |
-| untrimmed_window: master at code 25, 5 mismatch samples | 0.80 to 1.20 uA | 0.879 to 1.055 uA | 0.797 to 0.961 uA, missed | 0.997 to 1.186 uA | trim_sweep |
-| trim_reach_down: code 0 over code 25 | 0.8333 or less | 0.8215 or less at every corner and sample | | | trim_sweep |
-| trim_reach_up: code 63 over code 25 | 1.25 or more | 1.2709 or more at every corner and sample | | | trim_sweep |
-| trim_step: largest step | 1.0% | 0.897% or less at every corner and sample | | | trim_sweep |
-| dac_compliance, each DAC at code 63, pin 0.35 to 1.45 V | 2% | 0.44% | 0.44% | 0.48% | dac |
-| dac_dnl, each DAC, 16 mismatch samples | 0.5 LSB | 0.29 LSB (worst of the three) | | | dac_linearity |
-| startup_time: master at 95% after a 10 us ramp | 50 us | 35.3 us | 41.3 us | not finished | startup |
-| no_zero_state: lowest settled master over every case | 0.95 or more | 1.000 | 1.000 | not finished | startup |
-| loop_phase_margin: core OTA loop | 50 deg or more | 84.1 deg | 84.2 deg | 84.0 deg | loop |
-| quiescent_power: SEARCH low, outputs excluded | 15 uW | 7.97 uW | | | power |
-| itest_late_trim (own row): ITEST on at SEARCH | within 1.5% | -0.73% (code 27) | -0.38% (code 42) | -0.52% (code 11) | itest_late |
-| cmp_resolve_rise, cmp_resolve_fall (own rows) | 15 us | 0.21 us | 0.55 us | 0.15 us | comparator |
-| cmp_polarity (own row) | 0 errors | 0 | 0 | 0 | comparator |
-| itest_pair_offset (own row): trip offset, 3 sigma of 5 samples | within 0.4% | -0.26% | | | comparator |
-| trim_regulator_phase_margin (own row) | 50 deg or more | 61.3 deg | 60.0 deg | 61.1 deg | trim_loop |
-| itest_regulator_phase_margin (own row) | 50 deg or more | 54.0 deg | 64.1 deg | 64.3 deg | itest_loop |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
+|---|---|---|---|---|---|---|
+| function_typical, function_corners: trimmed master against 1.00 uA | within 1.5% | -0.05% (code 28) | -0.35% (code 42) | -0.55% (code 11) | extracted core | macro |
+| trim_accuracy: trimmed at 27 C, 5 mismatch samples a corner | within 1.5% | -0.70 to +0.14% | -0.70 to +0.51% | -0.71 to +0.12% | extracted core | macro |
+| trim_residual (stretch) | within 0.8% | met in every sample, worst -0.71% | | | extracted core | macro |
+| untrimmed_window: master at code 25, 5 mismatch samples | 0.80 to 1.20 uA | | 0.877 uA lowest | 1.120 uA highest | extracted core | trim_sweep |
+| trim_reach_down, trim_reach_up | 0.8333 or less, 1.25 or more | 0.8200 to 0.8215 and 1.2710 to 1.2727 over every corner and sample | | | extracted core | trim_sweep |
+| trim_step: largest step | 1.0% | 0.88% | 4.04%, missed (slots shorter than the settling) | 0.88% | extracted core | trim_sweep |
+| trim_settle (own row): code steps, master and copy within 0.1% | 3 us | 0.79 us | 7.04 us, missed | under 1 us | extracted core | trim_settle |
+| held_drift: held code, 0 to 70 C, 1.62 to 1.98 V | 4% (stretch 2%) | 0.34% | 0.47% | 0.65% | extracted core | drift |
+| dac_compliance, each DAC at code 63, pin 0.35 to 1.45 V | 2% | 0.44% | 0.44% | 0.48% | schematic | dac |
+| dac_dnl, each DAC, 16 mismatch samples | 0.5 LSB | 0.29 LSB (worst of the three) | | | schematic | dac_linearity |
+| startup_time: master at 95% after a 10 us ramp, TRIM 0 and 63 | 50 us | 25 us or less | 40.2 us | 23 us or less | extracted core | startup |
+| no_zero_state: lowest settled master over every case | 0.95 or more | 0.99986 or more at every corner | | | extracted core | startup |
+| loop_phase_margin: core OTA loop on its real load | 50 deg or more | 79.6 to 80.1 deg over the corners | | | extracted core | loop |
+| core_phase_margin (configuration bgr_core) | 50 deg or more | 79.6 to 80.1 deg over the corners | | | extracted core | core_loop |
+| core_untrimmed (own row, configuration bgr_core) | 0.80 to 1.20 uA | | 0.889 uA | 1.105 uA | extracted core | core_loop |
+| quiescent_power: SEARCH low, outputs excluded | 15 uW | 11.07 uW | | | extracted core | power |
+| itest_late_trim (own row): ITEST on at SEARCH | within 1.5% | -0.05% | -0.36% | -0.55% | extracted core | itest_late |
+| cmp_resolve_rise, cmp_resolve_fall (own rows) | 15 us | 0.55 us worst, at ss_cold | | | schematic | comparator |
+| cmp_polarity (own row) | 0 errors | 0 at every corner | | | schematic | comparator |
+| itest_pair_offset (own row): 3 sigma of 5 samples | within 0.4% | -0.26% | | | schematic | comparator |
+| trim_regulator_phase_margin (own row) | 50 deg or more | 60.4 to 62.4 deg over the corners | | | extracted core | trim_loop |
+| itest_regulator_phase_margin (own row) | 50 deg or more | 53.9 to 64.3 deg over the corners | | | schematic | itest_loop |
 
-The ss_cold misses share one cause. When SEARCH rises, the copy array's gates move from VDD onto the trim line and lift it, and the line regulator pulls it back only at its 0.2 uA bias, so at ss_cold the master still rings at the first decision and bit 5 is lost in four of five samples. The untrimmed spread comes from bgr_core's own mismatch. The ff_hot start-up run does not finish because its 1 ms ramp case stalls in the solver. The trim residual (stretch, 0.8%) is met at tt and ff_hot only.
+The untrimmed current's spread over mismatch, from `make mismatch` (schematic, seed 11, 30 samples a corner), is 1.13% a sigma at tt (0.956 to 1.001 uA), 1.19% at ss_cold (0.868 to 0.911 uA) and 1.04% at ff_hot (1.081 to 1.127 uA).
 
-In that run the macro bench took 2.1 to 2.6 minutes of ngspice analysis time a run, and the trim_sweep bench 5.2 to 8.8 minutes, the longest of the run. The whole run took 34 minutes on 8 cores. `make check` prints every run's analysis time.
+`make crossings` runs each block's shortest benches at the crossings of the specification's ranges: ss at 0 C and 1.62 V with nominal and with low passives, ff at 70 C and 1.62 V, and ff at 70 C and 1.98 V with high passives. Every row holds there except trim code settling and the step it spoils at the two ss crossings, listed in signoff/pending and in doc/design_notes.md. The ITEST pin that was still charging at the first decision at ff, 70 C and 1.62 V was mended there (code 33, -0.49%).
+
+The whole run took 124 CPU-minutes of ngspice analysis and about 20 minutes on 8 cores; the longest run is startup at ss_cold (287 s). trim_settle and trim_step at ss_cold are the rows of the CI corners still missed: the master and the copy settle in 7 us there, against 3 us.
+
+![bgr_core layout](doc/bgr_core_layout.png)
+
+## Area
+
+bgr_core is drawn in 154.1 by 228.7 um (35,253 um2, from `make layout`), with its resistor array (8,600 um2), mirror (4,585 um2), OTA with its input pair (5,282 um2), start-up (2,466 um2), pnp array with its ring of dummies (1,499 um2) and MIM (1,391 um2). The other blocks are not drawn yet. Their device areas, summed from the schematics by `measure/area.py`, are:
+
+| Block | Devices | Gate area (um2) | MIM area (um2) | Resistor area (um2) |
+|---|---|---|---|---|
+| bgr_core | 143 and 9 pnp | 5,230 | 936 | 2,507 |
+| trim_mirror | 1,657 | 14,960 | 5,466 | 270 |
+| dac_bias | 15 | 204 | 0 | 7 |
+| bias_dac, three | 468 | 3,795 | 0 | 0 |
+| comparator | 39 | 7,397 | 19,700 | 735 |
+
+The comparator's MIM is almost all the 40 pF on ITEST, which holds the ITEST regulator's phase margin with a small pin capacitance. It can sit over the comparator's ITEST pair.
 
 ## Ports
 
@@ -57,19 +78,21 @@ In that run the macro bench took 2.1 to 2.6 minutes of ngspice analysis time a r
 | SEARCH | input | 1 runs the search and turns the comparator and copy array on |
 | TCLK | input | 50 kHz trim clock, used only while SEARCH is high |
 | RST_N | input | asynchronous reset of the trim logic |
-| ITEST | input (current) | 1.00 uA forced by the tester, held near 0.18 V while SEARCH is high and tied to VSS while it is low |
+| ITEST | input (current) | 1.00 uA forced by the tester, held at 0.10 to 0.32 V while SEARCH is high; while SEARCH is low the pin rests on the input stack as a diode (about 0.6 V with 1 uA forced, VSS with none) |
 | CODE[5:0], DONE | output | search result and its valid flag |
 
 The search starts on the first TCLK rising edge after SEARCH rises. Two periods let the copy array and the comparator settle, then each of six periods sets the next trial bit and keeps it if cmp is 1 on the following edge, MSB first. DONE rises on the eighth edge. The copy array is half a unit lighter than the master, so the search ends on the code nearest the tester current.
 
 ## Set-up
 
-The machine needs ngspice with its d_cosim and Icarus bridge, Icarus Verilog, Python 3 and `signoff`, the project's sign-off tool. The PDK is sky130A under $PDK_ROOT. Two commands do all the set-up and the work:
+The machine needs ngspice with its d_cosim and Icarus bridge, Icarus Verilog, Magic, Netgen, KLayout, Python 3 and `signoff`, the project's sign-off tool. The PDK is sky130A under $PDK_ROOT. The Python packages, klayout among them, are installed into build/venv from requirements.txt. Two commands do all the set-up and the work:
 
 ```
 make macro    # the whole macro at typical: search, trimmed master current and code
-make check    # builds, runs the tests of measure/, runs signoff on each configuration, prints signoff/pending
+make check    # builds, draws bgr_core, runs the tests of measure/, runs signoff on each configuration, prints signoff/pending
 ```
+
+Outside CI, `make mismatch` runs the untrimmed current over 30 mismatch seeds a corner with the core's sensitivity table, `make crossings` runs the crossings, and `make layout-png` draws doc/bgr_core_layout.png from the GDS.
 
 `.ci/run` installs what is missing and calls `make check`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that every failure is on signoff/pending, which `make check` prints.
 
@@ -78,9 +101,10 @@ make check    # builds, runs the tests of measure/, runs signoff on each configu
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: bgr_core (with ota and startup), trim_mirror, dac_bias, bias_dac, comparator, trim_logic and the top level revtrim |
+| layout/ | the klayout.db script that draws bgr_core and the script that pictures it |
 | rtl/ | the search logic in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks, one a bench, and the tester harness they share |
-| measure/ | Python measurements (DAC linearity, held-code drift, run times) |
-| tests/ | tests of measure/, with their inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| measure/ | Python measurements and command benches (DAC linearity, held-code drift, start-up, mismatch spread, block area, run times) |
+| tests/ | tests of measure/, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the configurations (revtrim of kind models, bgr_core of kind analog), the locked limits and the pending list; signoff/extra/ holds the configurations of the runs outside CI |
 | doc/ | design review table and design notes |

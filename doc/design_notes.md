@@ -40,7 +40,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Regulator windup at start-up.** While the supply ramps and the kick runs, the line is high, the diode carries no current and the damping capacitor of the line regulator stays at 0 V, against 1.26 V in operation. After the kick only the diode's excess current charged 20 pF through 0.5 MOhm, the follower stayed off, its bias pulled the line 50 to 70 mV low and the master overshot to 1.5 to 2.0 uA (60.7 us to settle at tt). An lvt device gated by the line now precharges the damping node during the ramp, and the capacitor is 10 pF (35.3 us at tt, 41.3 us at ss_cold).
 
-**Line disturbed when the copy array joins.** At SEARCH the copy gates moved from VDD onto the line and lifted it by about 70 mV (167 mV at ff with high passives), and each trial of a master bit moved its gates too. The follower pulled the line down only with its 0.2 uA bias, so the master rang through the first decisions and bit 5 was lost (code 31 in four of five ss_cold samples). Every unit's gate now sits on the line from power-up and every bit of the master and the copy is steered at the drain by NMOS switches into the output or a dump, with the copy's steering gated by SEARCH. The line driver has a class-AB pull-down that wakes when the diode's drain collapses. The macro at ff with high passives now ends on code 54 at +0.003% (``make crossings``, extracted core), and trim_settle gives 1.49, 0.69 and 0.90 us at tt, ss_cold and ff_hot (``signoff sim signoff/revtrim.toml trim_settle``, extracted core).
+**Line disturbed when the copy array joins.** At SEARCH the copy gates moved from VDD onto the line and lifted it by about 70 mV (167 mV at ff with high passives), and each trial of a master bit moved its gates too. The follower pulled the line down only with its 0.2 uA bias, so the master rang through the first decisions and bit 5 was lost (code 31 in four of five ss_cold samples). Every unit's gate now sits on the line from power-up and every bit of the master and the copy is steered at the drain by NMOS switches into the output or a dump, with the copy's steering gated by SEARCH. The line driver has a class-AB pull-down that wakes when the diode's drain collapses. The macro at ff with high passives now ends on code 54 at +0.003% (``make crossings``, extracted core), The settling after a code step is 0.79 us at tt but 7.04 us at ss_cold in the CI run (extracted core), against 3 us, so the trim_settle row is still missed there.
 
 **trim_sweep as one transient.** With the arrays' operating point fixed by the drain steering, one transient steps the code through buffered edges every 2 us, SEARCH high for codes 0 to 63 and then low, and reads each code at the end of its slot. A run takes about 31 s of analysis at tt instead of 4.6 to 8.8 minutes. Gear integration is used, because the trapezoidal rule rang on the copy's ammeter between two capacitive nodes.
 
