@@ -4,12 +4,11 @@ The search needs the co-simulated logic, which serves one analysis a run, so it 
 held points. Those run on the blocks alone with the code on the trim mirror's inputs.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
 
-from measure.spice_runs import COSIM, MeasureError, deck, expand, simulate, with_local_cosim
+from measure.spice_runs import COSIM, MeasureError, deck, expand, signoff_environment, simulate, with_local_cosim
 
 TEMPERATURES = (0.0, 27.0, 70.0)
 SUPPLIES = (1.62, 1.80, 1.98)
@@ -59,9 +58,7 @@ def figures(held):
 
 def main():
     try:
-        folder, root = Path(os.environ["SIGNOFF_DIR"]), Path.cwd()
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        kit_cells = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+        folder, root, header, netlist, kit_cells = signoff_environment()
     except KeyError as missing:
         print(f"drift: {missing} is not set", file=sys.stderr)
         return 2

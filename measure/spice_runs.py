@@ -1,10 +1,12 @@
 """Decks assembled from the project's benches and run in ngspice for command benches."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
 
 COSIM = "trim_cosim.vvp"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 class MeasureError(Exception):
@@ -51,3 +53,9 @@ def simulate(folder, name, text):
     if done.returncode != 0 or problems:
         raise MeasureError(f"ngspice failed on {name} (exit {done.returncode}): {problems[:1]}; see {folder}/{name}.log")
     return log
+
+
+def signoff_environment():
+    """Run folder, project root, header, netlist and kit standard cells of a command bench; KeyError names a missing variable."""
+    return (Path(os.environ["SIGNOFF_DIR"]), Path.cwd(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            Path(os.environ["PDK_ROOT"], KIT_CELLS))

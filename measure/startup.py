@@ -5,12 +5,11 @@ numbered fingers, so the pair's devices are found by their gate nets in the netl
 hands over, and every finger of a side gets the same shift.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
 
-from measure.spice_runs import MeasureError, deck, expand, simulate
+from measure.spice_runs import MeasureError, deck, expand, signoff_environment, simulate
 
 PAIR_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 # the core feeds vb to the OTA's first input (xmi1)
@@ -73,9 +72,7 @@ def with_pair(body, devices):
 
 def main():
     try:
-        folder, root = Path(os.environ["SIGNOFF_DIR"]), Path.cwd()
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        kit_cells = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+        folder, root, header, netlist, kit_cells = signoff_environment()
     except KeyError as missing:
         print(f"startup: {missing} is not set", file=sys.stderr)
         return 2
