@@ -109,7 +109,7 @@ foreach code 0 63
       alter @m.xcore.xota.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $offset
       alter @m.xcore.xota.xmi2.msky130_fd_pr__pfet_01v8_lvt[delvto] = 0
     end
-    tran 1u 80u
+    tran 1u 70u
     rusage time
     let im = @m.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
     let last = length(im) - 1
@@ -170,7 +170,7 @@ foreach code 0 63
       alterparam ramp=1n
       reset
       save @m.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
-      tran 1u 70u
+      tran 1u 60u
       rusage time
       let im = @m.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
       let last = length(im) - 1

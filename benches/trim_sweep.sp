@@ -121,8 +121,8 @@ let step_min_pct = vecmin(steps)
 let step_7_8_pct = steps[7]
 let step_15_16_pct = steps[15]
 let step_31_32_pct = steps[31]
-* copy ratio taken over its nominal (114.5 + code) / (115 + code)
-let nominal = (114.5 + codes) / (115 + codes)
+* copy ratio taken over its nominal (114.125 + code) / (115 + code)
+let nominal = (114.125 + codes) / (115 + codes)
 let ratio = copy / master_searching / nominal
 let copy_ratio_min = vecmin(ratio)
 let copy_ratio_max = vecmax(ratio)

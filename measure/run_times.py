@@ -9,6 +9,9 @@ TIME_LINE = re.compile(r"^Total analysis time.*$", re.M)
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = +([0-9.eE+-]+)\s*$")
 FINISHED = "Note: Simulation executed from .control section"
 LOG_NAMES = ("run.log", "command.log")
+# A fault's folder holds signoff's own report of the faulty run under the name run.log; its
+# ngspice runs lie below it in run/ and are read there.
+REPORT_START = "signoff "
 
 
 class MissingTime(Exception):
@@ -38,8 +41,11 @@ def collect(folder):
         raise MissingTime(f"{folder} is not a folder")
     times = {}
     for log in sorted(path for name in LOG_NAMES for path in folder.rglob(name)):
+        text = log.read_text(errors="replace")
+        if text.startswith(REPORT_START):
+            continue
         try:
-            times[str(log.parent.relative_to(folder))] = analysis_seconds(log.read_text(errors="replace"))
+            times[str(log.parent.relative_to(folder))] = analysis_seconds(text)
         except MissingTime as error:
             raise MissingTime(f"{log}: {error}") from None
     if not times:

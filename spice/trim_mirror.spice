@@ -5,16 +5,6 @@ xs2 n2 g n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 
 xs3 d g n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
-* half unit, twice the length
-.subckt trim_half d g vdd
-xs1 n1 g vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ six in series, 0.42 by 120
-xs2 n2 g n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs3 n3 g n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs4 n4 g n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs5 n5 g n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs6 d g n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends
-
 * binary tree of units
 .subckt trim_unit_x2 d g vdd
 xa d g vdd trim_unit
@@ -64,8 +54,8 @@ xb d g vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .subckt trim_steer d out dump enable vdd vss
 xpi enableb enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local complement
 xni enableb enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnout out enable d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage at 70 C
-xndump dump enableb d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnout out enable d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage at 70 C
+xndump dump enableb d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 c1 d vss 5f $ wire
 .ends
 
@@ -77,8 +67,8 @@ xna enableb bit x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xnb x search vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpi enable enableb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xni enable enableb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnout out enable d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xndump dump enableb d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnout out enable d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndump dump enableb d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 c1 d vss 5f $ wire
 .ends
 
@@ -110,6 +100,7 @@ xtf2 vreg icore VSS turn_bias
 xpe pdg ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tens of nA at rest, about 2 uA with ref collapsed
 xpm pdg pdg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpd vreg pdg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpk pdg hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ idle until the precharge ends, or it adds to the kick
 
 * line damping
 xrz ref rz VSS sky130_fd_pr__res_high_po w=0.35 l=770 $ 0.7 MOhm, crossover 60 to 115 kHz
@@ -117,22 +108,26 @@ xcz rz VSS sky130_fd_pr__cap_mim_m3_1 w=71 l=71 $ 10 pF
 
 * damping precharge
 * While the kick pulls the line, the diode is off and ref collapses. xpre then holds rz near a
-* Vgs below the supply, close to its level in operation, until the sense current passes about
-* 60% of its final value. Without it the collapse drained the damping capacitor and the master
-* overshot by half after every start.
-xpre VDD hold rz VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ carries the 2 uA that the collapsed ref draws
+* Vgs below the supply, close to its level in operation, until the sense current passes half of
+* its final value. Without it the collapse drained the damping capacitor and the master overshot
+* by half after every start.
+xpre VDD hold rz VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the 2 uA that the collapsed ref draws
 xhp1 hp vcp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 28 nA
-xhp2 hold vcp hp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhn hold sense VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 times the sense diode
-xhc hold VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ lifts hold with a supply ramp
+xhp2 hn vcp hp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhn hn sense VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the sense diode
+xhc hn VDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ lifts hn with a supply ramp
+xhb1 hb hn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ buffer, so the slow comparison node drives no large gate
+xhb2 hb hn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhb3 hold hb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhb4 hold hb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cascode bias
 xtb vcp icore VSS turn_bias
-xbd vcp vcp VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit current density, so units keep 0.35 V
+xbd vcp vcp VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit current density, which leaves the units 0.18 to 0.23 V
 xcb vcp VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ quiet cascode gates
 
 * dump for steered current
-xdump dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sits 0.1 V from imaster and icopy
+xdump dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ at or below the outputs, so the switches keep their drive at ss_cold
 
 * reference diode, 140 units
 xd128 sd vtrim VDD trim_unit_x64
@@ -169,12 +164,27 @@ xsm3 dm3 imaster dump c3 VDD VSS trim_steer
 xsm4 dm4 imaster dump c4 VDD VSS trim_steer
 xsm5 dm5 imaster dump c5 VDD VSS trim_steer
 
-* copy, 114.5 units, steered to the comparator only while searching
+* copy, 114.125 units, steered to the comparator only while searching
+* Seven eighths of a unit lighter than the master. Half a unit makes the search round to the
+* nearest code. The further three eighths (0.21 to 0.33% of the master, 0.26% at code 30) offset
+* the comparator's trip below the tester's 1 uA, -0.19 to -0.28% over the corners: the current
+* lost in the tester's 100 MOhm at the pin (0.10 to 0.28%) and the comparator's offset (-0.15 to 0%).
 xc64 sc vtrim VDD trim_unit_x64
 xc32 sc vtrim VDD trim_unit_x32
 xc16 sc vtrim VDD trim_unit_x16
 xc2 sc vtrim VDD trim_unit_x2
-xch sc vtrim VDD trim_half
+* the eighth: one unit split eight ways at its drain by equal cascodes, one into the copy, seven
+* into the dump. A stack of 24 series devices did the same, but its floating nodes slowed every
+* supply ramp several times.
+xce se vtrim VDD trim_unit
+xse1 dc vcp se VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 by 2, the eighth within about 10%
+xse2 dump vcp se VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse3 dump vcp se VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse4 dump vcp se VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse5 dump vcp se VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse6 dump vcp se VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse7 dump vcp se VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse8 dump vcp se VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkc dc vcp sc VDD sky130_fd_pr__pfet_01v8 w=48.09 l=1 ad=13.9461 as=13.9461 pd=96.76 ps=96.76 $ scaled as the diode cascode
 xsc dc icopy dump search VDD VSS trim_steer
 
@@ -208,10 +218,13 @@ cw_vcp vcp VSS 50f
 cw_sd sd VSS 20f
 cw_sm sm VSS 20f
 cw_sc sc VSS 20f
+cw_se se VSS 5f
 cw_dc dc VSS 10f
 cw_dump dump VSS 40f
 cw_pdg pdg VSS 5f
 cw_hold hold VSS 5f
+cw_hn hn VSS 3f
+cw_hb hb VSS 3f
 cw_vtrim vtrim VSS 400f
 cw_imaster imaster VSS 60f
 cw_icopy icopy VSS 60f

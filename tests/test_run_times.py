@@ -9,7 +9,12 @@ CASES = Path(__file__).parent / "cases"
 
 def test_sums_each_log_and_keeps_runs_apart():
     times = run_times.collect(CASES / "run_times")
-    assert times == {"spec/macro/tt": pytest.approx(95.25), "spec/dac/ss_cold": pytest.approx(4.0), "spec/startup/ff_hot": None}
+    assert times == {
+        "spec/macro/tt": pytest.approx(95.25),
+        "spec/dac/ss_cold": pytest.approx(4.0),
+        "spec/startup/ff_hot": None,
+        "faults/planted/run/spec/comparator/tt": pytest.approx(2.0),
+    }
 
 
 def test_longest_run_first_and_unfinished_listed(capsys):
@@ -17,9 +22,11 @@ def test_longest_run_first_and_unfinished_listed(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].endswith("spec/macro/tt")
     assert lines[1].endswith("spec/dac/ss_cold")
-    assert "unfinished  spec/startup/ff_hot" in lines[2]
+    assert lines[2].endswith("faults/planted/run/spec/comparator/tt")
+    assert "unfinished  spec/startup/ff_hot" in lines[3]
     assert "unfinished = 1" in lines
-    assert "total_s = 99.2" in lines
+    assert "runs = 4" in lines
+    assert "total_s = 101.2" in lines
     assert lines[-1].startswith("longest_s = 95.2")
 
 

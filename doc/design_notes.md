@@ -40,7 +40,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Regulator windup at start-up.** While the supply ramps and the kick runs, the line is high, the diode carries no current and the damping capacitor of the line regulator stays at 0 V, against 1.26 V in operation. After the kick only the diode's excess current charged 20 pF through 0.5 MOhm, the follower stayed off, its bias pulled the line 50 to 70 mV low and the master overshot to 1.5 to 2.0 uA (60.7 us to settle at tt). An lvt device gated by the line now precharges the damping node during the ramp, and the capacitor is 10 pF (35.3 us at tt, 41.3 us at ss_cold).
 
-**Line disturbed when the copy array joins.** At SEARCH the copy gates moved from VDD onto the line and lifted it by about 70 mV (167 mV at ff with high passives), and each trial of a master bit moved its gates too. The follower pulled the line down only with its 0.2 uA bias, so the master rang through the first decisions and bit 5 was lost (code 31 in four of five ss_cold samples). Every unit's gate now sits on the line from power-up and every bit of the master and the copy is steered at the drain by NMOS switches into the output or a dump, with the copy's steering gated by SEARCH. The line driver has a class-AB pull-down that wakes when the diode's drain collapses. The macro at ff with high passives now ends on code 54 at +0.003% (``make crossings``, extracted core), The settling after a code step is 0.79 us at tt but 7.04 us at ss_cold in the CI run (extracted core), against 3 us, so the trim_settle row is still missed there.
+**Line disturbed when the copy array joins.** At SEARCH the copy gates moved from VDD onto the line and lifted it by about 70 mV (167 mV at ff with high passives), and each trial of a master bit moved its gates too. The follower pulled the line down only with its 0.2 uA bias, so the master rang through the first decisions and bit 5 was lost (code 31 in four of five ss_cold samples). Every unit's gate now sits on the line from power-up and every bit of the master and the copy is steered at the drain by NMOS switches into the output or a dump, with the copy's steering gated by SEARCH. The line driver has a class-AB pull-down that wakes when the diode's drain collapses. The macro at ff with high passives now ends on code 54 at +0.003% (``make crossings``, extracted core). The settling after a code step was then 0.79 us at tt but 7.04 us at ss_cold, against 3 us (whole run, extracted core); the next entry has the cause.
+
+**Dump without gate drive at ss_cold.** At ss, 0 C and 1.62 V the steps to code 0 and from 0 to 63 took 4.9 to 7.0 us to settle within 0.1% (trim_settle, ss_cold), while a step of one bit took 0.12 to 0.8 us. Node voltages of that run showed the cause: at code 0 the dump diode (0.5 by 4 um) carried all 63 bit units and sat at 0.82 V, and the dump switch (0.42 by 0.5 um, gate at 1.62 V) had too little gate drive to pass bit 5's 32 units. Bit 5's drain rose to 1.53 V, its cascode and units fell into triode (their source at 1.536 V against 1.44 V), and the gate charge they gave back disturbed the line for 7 us. The steering switches are now 1 by 0.5 um and the dump diode 2 by 1 um, which holds the dump at or below the outputs. The same change holds the class-AB pull-down off while the damping precharge runs (xpk), drives the precharge through a buffer from the comparison of the sense current (xhb1 to xhb4), and makes the precharge device 4 by 0.5 um. trim_settle then gave 1.49 us at tt, 0.69 us at ss_cold and 0.90 us at ff_hot, and startup 31.1 us at ss_cold (``signoff sim`` at each corner, extracted core).
+
+**Search ending beyond half a step.** With the copy half a unit lighter than the master the nominal search ended at -0.05% on code 28 at tt, -0.36% on code 42 at ss_cold (half a step there is 0.32%) and -0.55% on code 11 at ff_hot (0.40%) (macro, extracted core). The comparator trips where the copy is 0.193%, 0.247% and 0.280% below the tester's 1 uA at tt, ss_cold and ff_hot (comparator): the current lost in the tester's 100 MOhm at the pin (0.178, 0.102 and 0.275%) and the comparator's own offset (-0.015, -0.145 and -0.005%). The copy is now seven eighths of a unit lighter, the further three eighths (0.21 to 0.33% of the master) centred on that loss. The search then ends at -0.05% on code 28, +0.29% on code 43 and +0.24% on code 12 (macro at tt, ss_cold and ff_hot, extracted core), each within half a step. A quarter unit, tried first, left ss_cold on code 42 at -0.36%.
+
+**Long stack for the eighth unit.** The eighth was first a stack of 24 series devices of the unit's size. The search ended on the same codes, but the start-up bench then ran for more than 12 CPU-minutes a corner at the ss and ff crossings (cut there, against 155 to 179 s for the earlier circuit), since the stack's floating nodes cost the solver its iterations on every supply ramp; a 12-device quarter unit had already taken ss_cold from 192 to 360 s. The eighth is now one unit whose drain is split eight ways by equal 1 by 2 um cascodes, one into the copy and seven into the dump: 0.812 nA against 6.34 nA a unit at ss_cold, 0.128 of a unit (operating point of the trim_settle deck). Start-up takes 185 s a corner at ss_cold and at ss with low passives, and the search ends on the same codes (``signoff sim``, extracted core).
 
 **trim_sweep as one transient.** With the arrays' operating point fixed by the drain steering, one transient steps the code through buffered edges every 2 us, SEARCH high for codes 0 to 63 and then low, and reads each code at the end of its slot. A run takes about 31 s of analysis at tt instead of 4.6 to 8.8 minutes. Gear integration is used, because the trapezoidal rule rang on the copy's ammeter between two capacitive nodes.
 
@@ -107,3 +113,6 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Loop vectors lost between analyses.** Vectors made after an analysis belong to its plot and are not seen from later plots. Decks create the vectors they fill in a loop before the first analysis, in the constants plot.
 
 **Start-up offset cases on the extracted core.** The start-up bench altered the threshold of the OTA pair by device name, and an extracted core has the pair as numbered fingers with numbered nets, so every start-up run on the drawn core stopped with "no such device". The start-up bench is a command (measure/startup.py) that finds the pair in the netlist it is given, as the core's lvt PMOS devices split by gate net, and shifts every finger of a side.
+
+**A fault's report read as a cut run.** measure/run_times.py read every run.log under a signoff folder as an ngspice log, and a planted fault's folder holds signoff's own report of the faulty run under that name, so the whole run listed faults/comparator_output_polarity as unfinished. Logs that start as a signoff report are now passed over, and the fault's ngspice runs are read in its run/ folder. The listing keys each run by its folder, so one folder cannot be listed twice; the double listing of trim_sweep ss_cold_sample_5 in an earlier whole run did not recur in the runs since, and its cause was not found.
+
