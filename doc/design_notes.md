@@ -52,7 +52,28 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Line kicked when SEARCH falls.** The copy's whole current moves from the comparison node to the dump at once, and the comparison node, left floating, is kicked 0.27 V below VSS. The line moves by 7 mV and the master rings for about 40 us at ss_cold (0.94 to 1.026 uA against 0.996 uA settled), so a read 20 to 30 us after SEARCH fell gave +1.0% where the settled master is -0.36%. The macro now reads the master 55 us after SEARCH falls, as a tester must wait before checking the current. The kick itself is not removed yet.
 
-**Slow settling at the ss crossings.** At ss, 0 C and 1.62 V with nominal or low passives (1.01 to 1.19 uA untrimmed), the master and the copy need 8.0 us to settle within 0.1% after a step to code 0, against 3 us, and trim_sweep's 2 us slots then read a step of 2.6 to 2.7% at 31 to 32 (``make crossings``, extracted core). The search itself still ends within 0.33% there. Not fixed yet, and listed in signoff/pending.
+**Slow settling at the ss crossings.** At ss, 0 C and 1.62 V with nominal or low passives the master and the copy needed 8.0 us to settle within 0.1% after a step to code 0, and trim_sweep's 2 us slots read a step of 2.6 to 2.7% at 31 to 32 (``make crossings``, extracted core). The cause was the one of the dump entry above, and with its fix every crossing settles within 1.9 us (table below).
+
+## Crossings of the specification's ranges
+
+Each block's shortest benches at the crossings, on the present circuit, from ``signoff sim signoff/extra/crossings.toml`` with the benches named (the runs that ``make crossings`` makes), extracted core with the other blocks as schematics. Every row holds at every crossing.
+
+| Bench, figure | ss, 0 C, 1.62 V | ss, 0 C, 1.62 V, low passives | ff, 70 C, 1.62 V | ff, 70 C, 1.98 V, high passives |
+|---|---|---|---|---|
+| macro, trim error (code) | -0.33% (23) | -0.17% (3) | +0.19% (34) | +0.003% (54) |
+| trim_settle, worst settling to 0.1% | 0.61 us | 0.90 us | 1.89 us | 1.61 us |
+| trim_sweep, untrimmed master | 1.011 uA | 1.185 uA | 0.942 uA | 0.828 uA |
+| trim_sweep, reach down and up | 0.8204, 1.2722 | 0.8203, 1.2723 | 0.8211, 1.2717 | 0.8211, 1.2717 |
+| trim_sweep, largest step | 0.89% | 0.89% | 0.88% | 0.88% |
+| startup, 95% after the 10 us ramp (lowest settled ratio) | 19.8 us (0.993) | 19.0 us (0.993) | 18.4 us (1.000) | 25.9 us (0.997) |
+| trim_loop, phase margin | 60.0 deg | 56.8 deg | 60.7 deg | 62.4 deg |
+| loop, core phase margin | 79.7 deg | 79.9 deg | 79.9 deg | 79.9 deg |
+| itest_loop, phase margin | 67.6 deg | 73.1 deg | 57.0 deg | 64.2 deg |
+| comparator, delay rise and fall | 0.59, 0.27 us | 0.64, 0.27 us | 0.16, 0.18 us | 0.15, 0.21 us |
+| comparator, sign errors | 0 | 0 | 0 | 0 |
+| dac, compliance error | 0.44% | 0.44% | 0.48% | 0.48% |
+
+The case of ff, 70 C and 1.62 V with the ff_hot passives (low) is kept as the row function_ff_low_supply of signoff/revtrim.toml (macro at ff_hot with vdd at 1.62 V): +0.14% on code 12 (``signoff sim``). The settling crossings at ss need no row of their own, since ss_cold (ss, 0 C, 1.62 V, high passives) runs trim_settle in every whole run and a row cannot choose the passives of a corner.
 
 ## comparator
 
