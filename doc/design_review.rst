@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges. Every case below held and was fixed in the plan or the circuit, except where the fix column says otherwise.
 
-Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run signoff/revtrim.toml`` of the first cut. Figures of R13 to R24 come from the run named beside each, on the extracted core where it says so, at the corners it names. The rows of the project's own configuration that guard a case are named in the fix column.
+Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run signoff/revtrim.toml`` of the first cut. Figures of R13 to R25 come from the run named beside each, on the extracted core where it says so, at the corners it names. The rows of the project's own configuration that guard a case are named in the fix column.
 
 .. list-table::
    :header-rows: 1
@@ -90,39 +90,39 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
    * - R13
      - The trim line rings after each gate step. At ff_hot with high passives the copy gates lift the line by 167 mV at SEARCH and a trial by 36 mV more, the master is 12% high at the bit-5 decision, and the search ends on code 31 (-13.6%). Four of five ss_cold samples ended on code 31 as well.
      - serious
-     - No unit gate moves on the line. Every unit of the diode, master and copy sits on the line from power-up, every bit is steered at the drain by NMOS switches, the copy's fixed units and bits go to a dump while SEARCH is low, and the line driver has a class-AB pull-down. Row trim_settle.
+     - No unit gate moves on the line. Every unit of the diode, master and copy sits on the line from power-up, every bit is steered at the drain by NMOS switches, the copy's fixed units and bits go to a dump while SEARCH is low, and the line driver has a class-AB pull-down. The switches (1 by 0.5 um) and the dump diode (2 by 1 um) keep their gate drive at ss_cold, where the first ones let bit 5's units fall into triode at code 0. Row trim_settle.
      - trim_settle at every corner (code steps 31 to 32 and back, 31 to 0, 0 to 63 and back); macro at every corner and sample; startup at TRIM 0 and 63; macro at ff with high passives (``make crossings``)
-     - trim_settle 0.79 us at tt and 7.04 us at ss_cold, missed and pending (CI run); every macro run of the CI run within -0.71 to +0.51%; code 54 at +0.003% at ff with high passives (``make crossings``)
+     - trim_settle 1.58, 0.75 and 0.91 us at tt, ss_cold and ff_hot (whole ``.ci/run`` of 23 December, extracted core); every macro run of that run within -0.41 to +0.77%; code 54 at +0.003% at ff with high passives and 0.61 to 1.89 us of settling at the four crossings (crossing runs, doc/design_notes.md)
    * - R14
      - The untrimmed master spreads 6% a sigma over mismatch (0.79 to 1.10 uA at tt over 30 seeds), so 5 of 90 samples lie outside 0.80 to 1.20 uA and cannot be trimmed.
      - serious
      - Every contributor gets area: OTA pair 72 by 8 um on a tail of one core unit, folded sinks 130 um2, loads 60 um2, turnaround units four times larger, mirror units 20 by 20 um. The sinks stay in weak inversion to keep vbn and vcn where the start-up reads them.
      - ``make mismatch`` (30 seeds a corner on a draw CI does not use, with the core's sensitivity table); untrimmed_window with 5 samples
-     - sigma 1.13% (0.956 to 1.001 uA), 1.19% at ss_cold, 1.04% at ff_hot (``make mismatch``, seed 11, schematic); untrimmed_window 0.889 to 1.105 uA over the CI samples and corners (trim_sweep)
+     - sigma 1.13% (0.956 to 1.001 uA), 1.19% at ss_cold, 1.04% at ff_hot (``make mismatch``, seed 11, schematic); untrimmed_window 0.879 to 1.120 uA over the CI samples and corners (trim_sweep, whole ``.ci/run`` of 23 December, extracted core)
    * - R15
      - The 1 ms supply ramp at ff_hot made no progress past about 0.2 us, so startup_time and no_zero_state had no value at that corner.
      - serious
      - The start-up was resized for the line of about 120 pF (strong pull of 14 uA or more, core pull of 5 to 8 uA ending at 57 to 70% of the core current, weak pull ending near 55% of full sense), and the line regulator's damping node is held near its operating level while the kick runs. The 1 ms ramp now finishes at every corner.
      - startup at every corner, every case, at TRIM 0 and 63, on the extracted core
-     - startup_time 23.4 to 40.2 us, settled ratio 0.99986 or more at every corner; 269 to 287 s of analysis a corner, over the 3 CPU-minutes asked (whole ``make check`` of 23 December on a clean clone, extracted core)
+     - startup_time 21.5 to 27.5 us, lowest settled ratio 0.990 at every corner; 150 to 162 s of analysis a corner (whole ``.ci/run`` of 23 December, extracted core); 18.4 to 25.9 us at the crossings
    * - R16
      - The nominal search ends beyond half a step (-0.73% at tt on code 27, -0.52% at ff_hot), and the stretch row trim_residual misses.
      - moderate
-     - The error came from the line disturbed by the copy array, which R13 removed. Measured parts: tester loss 0.10 to 0.31% (V(ITEST) 0.10 to 0.32 V), comparator trip -0.15 to -0.005%, copy against master 0.9998 to 1.0001 of nominal. The pin now rests on the input stack while SEARCH is low, so it is settled at the first decision, and the macro reads the master 55 us after SEARCH falls, once the line has recovered from the copy's steering.
+     - Most of the error came from the line disturbed by the copy array, which R13 removed. The rest is the comparator's trip below the tester's 1 uA: 0.193, 0.247 and 0.280% at tt, ss_cold and ff_hot, of which the tester's 100 MOhm takes 0.178, 0.102 and 0.275% (V(ITEST) 0.10 to 0.28 V) and the comparator's offset -0.015, -0.145 and -0.005%. The copy is seven eighths of a unit lighter than the master: half a unit rounds the search, and three eighths (0.21 to 0.33%) centre it on that trip. The pin rests on the input stack while SEARCH is low, so it is settled at the first decision, and the macro reads the master 55 us after SEARCH falls, once the line has recovered from the copy's steering.
      - macro at every corner with trim_residual printed at every corner and sample; comparator and trim_sweep for the parts
-     - tt -0.05% on code 28, ss_cold -0.35%, ff_hot -0.55% (macro, extracted core); trim_residual met in every sample
+     - tt -0.05% on code 28, ss_cold +0.29% on code 43, ff_hot +0.24% on code 12, each within half a step; trim_residual met in every sample, worst +0.77% (whole ``.ci/run`` of 23 December, extracted core)
    * - R17
      - trim_sweep took 69 of the 139 CPU-minutes of a whole run (128 cold operating points at about 2.7 s each, 15 runs).
      - serious
      - One transient steps the codes through buffered edges, SEARCH high and then low, each unit keeping its three series devices.
      - per-run analysis times of a whole run, printed by ``make check`` (measure/run_times.py)
-     - trim_sweep 111 to 159 s of analysis a run; the whole run 124 CPU-minutes of analysis and about 20 minutes on 8 cores (whole ``make check`` of 23 December on a clean clone, extracted core)
+     - the whole run 87 CPU-minutes of analysis and 14 minutes on 8 cores (whole ``.ci/run`` of 23 December, extracted core)
    * - R18
      - The core loop bench loaded bgr_core with a hand-made turnaround, reference device and follower, which the macro does not have.
      - moderate
      - The loop bench and the drawn core's core_loop bench load the core with trim_mirror and dac_bias (and, in the loop bench, the comparator) as the top level wires them.
      - loop at every corner; core_loop at every corner in the bgr_core configuration
-     - loop 79.6 to 80.1 degrees; core_loop 79.6 to 80.1 degrees (whole ``make check`` of 23 December on a clean clone, extracted core)
+     - loop 79.6 to 80.1 degrees; core_loop 79.6 to 80.1 degrees (whole ``.ci/run`` of 23 December, extracted core)
    * - R19
      - 40 pF of MIM on the ITEST pin (140 by 140 um) is most of the macro's capacitor area and only bounds the ITEST regulator's crossover at a small pin capacitance.
      - minor
@@ -134,13 +134,13 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - serious
      - The kick's strong pull is 14 uA or more, the weak pull scales with it, and the core pull ends at 57 to 70% of the core current.
      - startup at every corner with TRIM 0 and TRIM 63, on the 10 us and 1 ms ramps and from zero current, with the OTA offset cases
-     - startup_time 40.2 us worst, at ss_cold (whole ``make check`` of 23 December on a clean clone, extracted core)
+     - startup_time 27.5 us worst, at ss_cold (whole ``.ci/run`` of 23 December, extracted core)
    * - R21
      - A gate-switched bit needs about 21 us to settle to 0.1%, and with the comparator's 15 us that exceeds the 20 us bit period.
      - serious
      - Every bit of both arrays is steered at the drain, so a code step moves no gate. Row trim_settle (3 us).
      - trim_settle at every corner; comparator from the far clamp to half an LSB
-     - trim_settle 7.04 us at ss_cold, missed and on signoff/pending; 0.79 us at tt (CI run, extracted core)
+     - trim_settle 1.58 us worst, at tt (whole ``.ci/run`` of 23 December, extracted core); 1.89 us worst at the crossings
    * - R22
      - The 1.7% core mismatch budget left out the OTA pair and the turnaround, which alone spent it.
      - serious
@@ -152,19 +152,19 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - serious
      - Each unit keeps its three series devices in every bench, trim_sweep runs as one transient, and the cap is judged on measured times.
      - per-run analysis times of a whole run, printed by ``make check``
-     - 124 CPU-minutes of analysis in all, the longest run 287 s (startup at ss_cold) (whole ``make check`` of 23 December on a clean clone, extracted core)
+     - 87 CPU-minutes of analysis in all, the longest run 162 s (startup at ff_hot) (whole ``.ci/run`` of 23 December, extracted core)
    * - R24
      - A copy bit steered by its code bit alone would drive icopy from the TRIM code while SEARCH is low, into a comparator that is off.
      - serious
      - Each copy steering cell takes the NAND of its code bit and SEARCH, and the copy's fixed units go to the dump while SEARCH is low.
      - power with SEARCH low at the unity code; comparator off-state supply current
-     - quiescent power 11.07 uW at the unity code with SEARCH low (power); comparator off 1.1 nA at tt (comparator)
+     - quiescent power 11.08 uW at the unity code with SEARCH low (power, whole ``.ci/run`` of 23 December); comparator off 1.1 nA at tt (comparator)
    * - R25
      - At ff, 70 C and 1.62 V (a crossing) the ITEST pin, tied to VSS while SEARCH was low, was still charging from the tester's 1 uA at the bit-5 decision, and the search ended on code 31 at -1.78%.
      - serious
-     - While SEARCH is low the pin rests on the comparator's input stack as a diode, so the regulator only pulls it down at SEARCH. The case is kept in ``make crossings`` (macro at that crossing), outside CI, and not yet as a row of the CI configuration.
-     - ``make crossings``, macro at ff, 70 C, 1.62 V
-     - code 33 at -0.49% (``make crossings``, extracted core)
+     - While SEARCH is low the pin rests on the comparator's input stack as a diode, so the regulator only pulls it down at SEARCH. Row function_ff_low_supply (macro at ff_hot with the supply at 1.62 V).
+     - function_ff_low_supply in every whole run; ``make crossings``, macro at ff, 70 C, 1.62 V with nominal passives
+     - +0.14% on code 12 (whole ``.ci/run`` of 23 December, extracted core); +0.19% on code 34 with nominal passives (crossing run)
 
 
 Proposals not taken: comparing the master itself during the search, since the specification asks for a copy, and moving the copy gates off the line during the search, since each connection would disturb the master. The copy bits are steered at the drain instead.

@@ -18,38 +18,39 @@ A current-mode (Banba) bandgap core sums a PTAT current, the delta VBE of pnp_05
 
 ## Results
 
-The figures below come from one whole `make check` run on a clean clone (23 December, SIGNOFF PASS for bgr_core; revtrim has its misses and unbuilt parts on signoff/pending), read from the spec tables of `signoff run signoff/revtrim.toml` and `signoff run signoff/bgr_core.toml`, at every corner and mismatch sample of the locked limits. bgr_core is drawn, so every bench of both configurations simulates its extracted layout (Magic, capacitance only) with the other blocks as schematics. A row that is missed or not built yet stands in signoff/pending with its reason.
+The figures below come from one whole `.ci/run` on a clean clone (23 December, SIGNOFF PASS for bgr_core; revtrim SIGNOFF OPEN, with only the parts not built yet on signoff/pending), read from the spec tables of `signoff run signoff/revtrim.toml` and `signoff run signoff/bgr_core.toml` and from the runs' logs, at every corner and mismatch sample of the locked limits. bgr_core is drawn, so every bench of both configurations simulates its extracted layout (Magic, capacitance only) with the other blocks as schematics; the Netlist column says which. A row that is missed or not built yet stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| function_typical, function_corners: trimmed master against 1.00 uA | within 1.5% | -0.05% (code 28) | -0.35% (code 42) | -0.55% (code 11) | extracted core | macro |
-| trim_accuracy: trimmed at 27 C, 5 mismatch samples a corner | within 1.5% | -0.70 to +0.14% | -0.70 to +0.51% | -0.71 to +0.12% | extracted core | macro |
-| trim_residual (stretch) | within 0.8% | met in every sample, worst -0.71% | | | extracted core | macro |
-| untrimmed_window: master at code 25, 5 mismatch samples | 0.80 to 1.20 uA | | 0.877 uA lowest | 1.120 uA highest | extracted core | trim_sweep |
-| trim_reach_down, trim_reach_up | 0.8333 or less, 1.25 or more | 0.8200 to 0.8215 and 1.2710 to 1.2727 over every corner and sample | | | extracted core | trim_sweep |
-| trim_step: largest step | 1.0% | 0.88% | 4.04%, missed (slots shorter than the settling) | 0.88% | extracted core | trim_sweep |
-| trim_settle (own row): code steps, master and copy within 0.1% | 3 us | 0.79 us | 7.04 us, missed | under 1 us | extracted core | trim_settle |
-| held_drift: held code, 0 to 70 C, 1.62 to 1.98 V | 4% (stretch 2%) | 0.34% | 0.47% | 0.65% | extracted core | drift |
+| function_typical, function_corners: trimmed master against 1.00 uA | within 1.5% | -0.05% (code 28) | +0.29% (code 43) | +0.24% (code 12) | extracted core | macro |
+| function_ff_low_supply (own row): ff, 70 C, 1.62 V | within 1.5% | | | +0.14% (code 12) | extracted core | macro |
+| trim_accuracy: trimmed at 27 C, 5 mismatch samples a corner | within 1.5% | -0.33 to +0.77% | -0.41 to +0.66% | +0.03 to +0.45% | extracted core | macro |
+| trim_residual (stretch) | within 0.8% | met in every sample, worst +0.77% | | | extracted core | macro |
+| untrimmed_window: master at code 25, 5 mismatch samples | 0.80 to 1.20 uA | 0.968 to 0.991 uA | 0.879 to 0.900 uA | 1.093 to 1.120 uA | extracted core | trim_sweep |
+| trim_reach_down, trim_reach_up | 0.8333 or less, 1.25 or more | 0.8201 to 0.8216 and 1.2710 to 1.2729 over every corner and sample | | | extracted core | trim_sweep |
+| trim_step: largest step, 5 mismatch samples | 1.0% | 0.89% | 0.90% | 0.89% | extracted core | trim_sweep |
+| trim_settle (own row): code steps, master and copy within 0.1% | 3 us | 1.58 us | 0.75 us | 0.91 us | extracted core | trim_settle |
+| held_drift: held code, 0 to 70 C, 1.62 to 1.98 V | 4% (stretch 2%) | 0.34% | 0.47% | 0.46% | extracted core | drift |
 | dac_compliance, each DAC at code 63, pin 0.35 to 1.45 V | 2% | 0.44% | 0.44% | 0.48% | schematic | dac |
 | dac_dnl, each DAC, 16 mismatch samples | 0.5 LSB | 0.29 LSB (worst of the three) | | | schematic | dac_linearity |
-| startup_time: master at 95% after a 10 us ramp, TRIM 0 and 63 | 50 us | 25 us or less | 40.2 us | 23 us or less | extracted core | startup |
-| no_zero_state: lowest settled master over every case | 0.95 or more | 0.99986 or more at every corner | | | extracted core | startup |
+| startup_time: master at 95% after a 10 us ramp, TRIM 0 and 63 | 50 us | 25.2 us | 27.5 us | 21.5 us | extracted core | startup |
+| no_zero_state: lowest settled master over every case | 0.95 or more | 0.990 | 0.996 | 0.992 | extracted core | startup |
 | loop_phase_margin: core OTA loop on its real load | 50 deg or more | 79.6 to 80.1 deg over the corners | | | extracted core | loop |
 | core_phase_margin (configuration bgr_core) | 50 deg or more | 79.6 to 80.1 deg over the corners | | | extracted core | core_loop |
 | core_untrimmed (own row, configuration bgr_core) | 0.80 to 1.20 uA | | 0.889 uA | 1.105 uA | extracted core | core_loop |
-| quiescent_power: SEARCH low, outputs excluded | 15 uW | 11.07 uW | | | extracted core | power |
-| itest_late_trim (own row): ITEST on at SEARCH | within 1.5% | -0.05% | -0.36% | -0.55% | extracted core | itest_late |
+| quiescent_power: SEARCH low, outputs excluded | 15 uW | 11.08 uW | | | extracted core | power |
+| itest_late_trim (own row): ITEST on at SEARCH | within 1.5% | -0.05% | +0.29% | +0.24% | extracted core | itest_late |
 | cmp_resolve_rise, cmp_resolve_fall (own rows) | 15 us | 0.55 us worst, at ss_cold | | | schematic | comparator |
 | cmp_polarity (own row) | 0 errors | 0 at every corner | | | schematic | comparator |
 | itest_pair_offset (own row): 3 sigma of 5 samples | within 0.4% | -0.26% | | | schematic | comparator |
-| trim_regulator_phase_margin (own row) | 50 deg or more | 60.4 to 62.4 deg over the corners | | | extracted core | trim_loop |
+| trim_regulator_phase_margin (own row) | 50 deg or more | 60.4 to 62.3 deg over the corners | | | extracted core | trim_loop |
 | itest_regulator_phase_margin (own row) | 50 deg or more | 53.9 to 64.3 deg over the corners | | | schematic | itest_loop |
 
 The untrimmed current's spread over mismatch, from `make mismatch` (schematic, seed 11, 30 samples a corner), is 1.13% a sigma at tt (0.956 to 1.001 uA), 1.19% at ss_cold (0.868 to 0.911 uA) and 1.04% at ff_hot (1.081 to 1.127 uA).
 
-`make crossings` runs each block's shortest benches at the crossings of the specification's ranges: ss at 0 C and 1.62 V with nominal and with low passives, ff at 70 C and 1.62 V, and ff at 70 C and 1.98 V with high passives. Every row holds there except trim code settling and the step it spoils at the two ss crossings, listed in signoff/pending and in doc/design_notes.md. The ITEST pin that was still charging at the first decision at ff, 70 C and 1.62 V was mended there (code 33, -0.49%).
+`make crossings` runs each block's shortest benches at the crossings of the specification's ranges: ss at 0 C and 1.62 V with nominal and with low passives, ff at 70 C and 1.62 V, and ff at 70 C and 1.98 V with high passives. Every row holds there; the figures are in doc/design_notes.md. The case of ff, 70 C and 1.62 V, where the ITEST pin once still charged at the first decision, is the own row function_ff_low_supply.
 
-The whole run took 124 CPU-minutes of ngspice analysis and about 20 minutes on 8 cores; the longest run is startup at ss_cold (287 s). trim_settle and trim_step at ss_cold are the rows of the CI corners still missed: the master and the copy settle in 7 us there, against 3 us.
+The whole run took 87 CPU-minutes of ngspice analysis and 14 minutes on 8 cores; the longest run is startup at ff_hot (162 s).
 
 ![bgr_core layout](doc/bgr_core_layout.png)
 
@@ -60,7 +61,7 @@ bgr_core is drawn in 154.1 by 228.7 um (35,253 um2, from `make layout`), with it
 | Block | Devices | Gate area (um2) | MIM area (um2) | Resistor area (um2) |
 |---|---|---|---|---|
 | bgr_core | 143 and 9 pnp | 5,230 | 936 | 2,507 |
-| trim_mirror | 1,657 | 14,960 | 5,466 | 270 |
+| trim_mirror | 1,667 | 14,954 | 5,457 | 270 |
 | dac_bias | 15 | 204 | 0 | 7 |
 | bias_dac, three | 468 | 3,795 | 0 | 0 |
 | comparator | 39 | 7,397 | 19,700 | 735 |
