@@ -72,7 +72,8 @@ def main(argv=None):
     if ended:
         longest = max(ended, key=ended.get)
         print(f"total_s = {sum(ended.values()):.1f}")
-        print(f"longest_s = {ended[longest]:.1f}  ({longest})")
+        # the time alone: the list's first line names the run, and a second mention read as a double listing
+        print(f"longest_s = {ended[longest]:.1f}")
     return 0
 
 
