@@ -185,7 +185,7 @@ xse5 dump vcp se VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 xse6 dump vcp se VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xse7 dump vcp se VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xse8 dump vcp se VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkc dc vcp sc VDD sky130_fd_pr__pfet_01v8 w=48.09 l=1 ad=13.9461 as=13.9461 pd=96.76 ps=96.76 $ scaled as the diode cascode
+xkc dc vcp sc VDD sky130_fd_pr__pfet_01v8 w=48.09 l=1 ad=13.9461 as=13.9461 pd=96.76 ps=96.76 $ scaled as the diode cascode for 114.5 units; the 114 on sc now run 0.4% below its density
 xsc dc icopy dump search VDD VSS trim_steer
 
 * copy bits
