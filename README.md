@@ -82,7 +82,7 @@ The comparator's MIM is almost all the 40 pF on ITEST, which holds the ITEST reg
 | ITEST | input (current) | 1.00 uA forced by the tester, held at 0.10 to 0.32 V while SEARCH is high; while SEARCH is low the pin rests on the input stack as a diode (about 0.6 V with 1 uA forced, VSS with none) |
 | CODE[5:0], DONE | output | search result and its valid flag |
 
-The search starts on the first TCLK rising edge after SEARCH rises. Two periods let the copy array and the comparator settle, then each of six periods sets the next trial bit and keeps it if cmp is 1 on the following edge, MSB first. DONE rises on the eighth edge. The copy array is seven eighths of a unit lighter than the master: half a unit makes the search end on the code nearest the tester current, and three eighths offset the comparator's trip below the tester current (the current lost in the tester's 100 MOhm at the pin and the comparator's offset, 0.19 to 0.28% over the corners).
+The search starts on the first TCLK rising edge after SEARCH rises. Two periods let the copy array and the comparator settle, then each of six periods sets the next trial bit and keeps it if cmp is 1 on the following edge, MSB first. DONE rises on the eighth edge. The copy array is seven eighths of a unit lighter than the master: half a unit makes the search end on the code nearest the tester current, and three eighths offset the comparator's trip below the tester current (the current lost in the tester's 100 MOhm at the pin and the comparator's offset, 0.19 to 0.28% over the corners in the comparator bench of the whole `.ci/run` of 23 December, schematic comparator).
 
 ## Set-up
 
