@@ -104,7 +104,7 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - serious
      - The start-up was resized for the line of about 120 pF (strong pull of 14 uA or more, core pull of 5 to 8 uA ending at 57 to 70% of the core current, weak pull ending near 55% of full sense), and the line regulator's damping node is held near its operating level while the kick runs. The 1 ms ramp now finishes at every corner.
      - startup at every corner, every case, at TRIM 0 and 63, on the extracted core
-     - startup_time 21.5 to 27.5 us, lowest settled ratio 0.990 at every corner; 150 to 162 s of analysis a corner (whole ``.ci/run`` of 23 December, extracted core); 18.4 to 25.9 us at the crossings
+     - startup_time 21.5 to 27.5 us, lowest settled ratio 0.990 at every corner; 150 to 162 s of analysis a corner (whole ``.ci/run`` of 23 December, extracted core), 215 to 245 s in a second whole run of the same circuit that ran about 1.5 times slower throughout; 18.4 to 25.9 us at the crossings
    * - R16
      - The nominal search ends beyond half a step (-0.73% at tt on code 27, -0.52% at ff_hot), and the stretch row trim_residual misses.
      - moderate
@@ -116,7 +116,7 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - serious
      - One transient steps the codes through buffered edges, SEARCH high and then low, each unit keeping its three series devices.
      - per-run analysis times of a whole run, printed by ``make check`` (measure/run_times.py)
-     - the whole run 87 CPU-minutes of analysis and 14 minutes on 8 cores (whole ``.ci/run`` of 23 December, extracted core)
+     - the whole run 87 CPU-minutes of analysis and 14 minutes on 8 cores (whole ``.ci/run`` of 23 December, extracted core); 130 CPU-minutes and 20 minutes in a second whole run of the same circuit
    * - R18
      - The core loop bench loaded bgr_core with a hand-made turnaround, reference device and follower, which the macro does not have.
      - moderate

@@ -50,7 +50,7 @@ The untrimmed current's spread over mismatch, from `make mismatch` (schematic, s
 
 `make crossings` runs each block's shortest benches at the crossings of the specification's ranges: ss at 0 C and 1.62 V with nominal and with low passives, ff at 70 C and 1.62 V, and ff at 70 C and 1.98 V with high passives. Every row holds there; the figures are in doc/design_notes.md. The case of ff, 70 C and 1.62 V, where the ITEST pin once still charged at the first decision, is the own row function_ff_low_supply.
 
-The whole run took 87 CPU-minutes of ngspice analysis and 14 minutes on 8 cores; the longest run is startup at ff_hot (162 s).
+The whole run took 87 CPU-minutes of ngspice analysis and 14 minutes on 8 cores; the longest run is startup at ff_hot (162 s). A second whole `.ci/run` of the same circuit on the same machine, later that day, gave the same verdicts but took 130 CPU-minutes and 20 minutes, every run about 1.5 times slower (startup 215 to 245 s a corner), so the analysis times move by that much from run to run.
 
 ![bgr_core layout](doc/bgr_core_layout.png)
 
