@@ -10,7 +10,7 @@ RTL := rtl/trim_logic.sv rtl/trim_cosim.sv
 BENCH ?= macro
 CORNER ?= tt
 
-.PHONY: all setup rtl macro sim test check pending clean layout layout-png mismatch crossings
+.PHONY: all setup rtl macro sim test check pending clean layout layout-png mismatch crossings logic flow plots
 
 all: rtl
 
@@ -72,6 +72,21 @@ CROSSING_BENCHES := dac comparator itest_loop loop trim_loop trim_settle startup
 
 crossings: setup rtl layout
 	signoff sim signoff/extra/crossings.toml $(CROSSING_BENCHES) --out build/crossings -j $(shell nproc)
+
+# trim logic benches in Icarus, and the trim logic through the stock OpenROAD flow
+logic: setup
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic $(PY) -m measure.logic
+
+flow:
+	bash flow/run.sh build/flow
+
+# datasheet plots, after make check (build/signoff/revtrim/spec) and make mismatch
+plots: setup rtl layout
+	signoff sim signoff/extra/datasheet.toml datasheet_startup datasheet_loop --corner tt \
+		--out build/datasheet/plots -j 2
+	$(PY) doc/plots.py --signoff build/signoff/revtrim/spec --datasheet build/datasheet/plots/spec \
+		--mismatch build/mismatch/samples/spec --samples 30
 
 pending:
 	@echo "signoff/pending (open items):"

@@ -144,6 +144,17 @@ foreach dac cc ota fb
   let zero_{$dac}_na = 1e9 * current[0]
   print fullscale_{$dac}_ua gain_error_{$dac}_pct dnl_sch_{$dac}_lsb inl_sch_{$dac}_lsb zero_{$dac}_na
 end
+
+* every code for the datasheet, in uA
+foreach dac cc ota fb
+  let reading = code_{$dac}
+  let index = 0
+  while index < 64
+    let reading_ua = 1e6 * reading[index]
+    echo "dac $dac $&index $&reading_ua"
+    let index = index + 1
+  end
+end
 rusage time
 .endc
 

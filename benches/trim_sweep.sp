@@ -142,5 +142,14 @@ echo "copy_ratio_min = $&copy_ratio_min"
 echo "copy_ratio_max = $&copy_ratio_max"
 echo "copy_ratio_spread_pct = $&copy_ratio_spread_pct"
 echo "slot_drift_ppm = $&slot_drift_ppm"
+
+* every code for the datasheet, master with SEARCH low and copy with SEARCH high, in uA
+let code = 0
+while code lt 64
+  let master_ua = master[code] * 1e6
+  let copy_ua = copy[code] * 1e6
+  echo "sweep $&code $&master_ua $&copy_ua"
+  let code = code + 1
+end
 .endc
 .end

@@ -15,16 +15,17 @@ module trim_logic (
     // steps 2 to 7 decide bits 5 to 0
     logic [2:0] step;
     logic [5:0] result;
+    logic       finished;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step   <= 3'd0;
-            result <= 6'd0;
-            done   <= 1'b0;
+            step     <= 3'd0;
+            result   <= 6'd0;
+            finished <= 1'b0;
         end else if (!search) begin
             step <= 3'd0;
-            done <= 1'b0;
-        end else if (!done) begin
+            finished <= 1'b0;
+        end else if (!finished) begin
             step <= step + 3'd1;
             if (step == 3'd0)
                 result <= 6'd0;
@@ -37,11 +38,13 @@ module trim_logic (
                 if (step != 3'd7)
                     result[3'd6 - step] <= 1'b1;
                 else
-                    done <= 1'b1;
+                    finished <= 1'b1;
             end
         end
     end
 
+    // DONE falls with SEARCH; the sequence itself clears on the next TCLK edge
+    assign done     = finished & search;
     assign code     = result;
     assign code_sel = search ? result : trim;
 

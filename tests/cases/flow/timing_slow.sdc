@@ -1,0 +1,85 @@
+###############################################################################
+# Created by write_sdc
+###############################################################################
+current_design trim_logic
+###############################################################################
+# Timing Constraints
+###############################################################################
+create_clock -name tclk -period 20000.0000 [get_ports {clk}]
+set_clock_uncertainty 0.1000 tclk
+set_propagated_clock [get_clocks {tclk}]
+set_input_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {cmp}]
+set_input_delay 19000.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {cmp}]
+set_input_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {rst_n}]
+set_input_delay 500.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {rst_n}]
+set_input_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {search}]
+set_input_delay 500.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {search}]
+set_input_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {trim[0]}]
+set_input_delay 500.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {trim[0]}]
+set_input_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {trim[1]}]
+set_input_delay 500.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {trim[1]}]
+set_input_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {trim[2]}]
+set_input_delay 500.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {trim[2]}]
+set_input_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {trim[3]}]
+set_input_delay 500.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {trim[3]}]
+set_input_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {trim[4]}]
+set_input_delay 500.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {trim[4]}]
+set_input_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {trim[5]}]
+set_input_delay 500.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {trim[5]}]
+set_output_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {code[0]}]
+set_output_delay 1000.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {code[0]}]
+set_output_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {code[1]}]
+set_output_delay 1000.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {code[1]}]
+set_output_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {code[2]}]
+set_output_delay 1000.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {code[2]}]
+set_output_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {code[3]}]
+set_output_delay 1000.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {code[3]}]
+set_output_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {code[4]}]
+set_output_delay 1000.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {code[4]}]
+set_output_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {code[5]}]
+set_output_delay 1000.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {code[5]}]
+set_output_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {code_sel[0]}]
+set_output_delay 19000.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {code_sel[0]}]
+set_output_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {code_sel[1]}]
+set_output_delay 19000.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {code_sel[1]}]
+set_output_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {code_sel[2]}]
+set_output_delay 19000.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {code_sel[2]}]
+set_output_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {code_sel[3]}]
+set_output_delay 19000.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {code_sel[3]}]
+set_output_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {code_sel[4]}]
+set_output_delay 19000.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {code_sel[4]}]
+set_output_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {code_sel[5]}]
+set_output_delay 19000.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {code_sel[5]}]
+set_output_delay 0.0000 -clock [get_clocks {tclk}] -min -add_delay [get_ports {done}]
+set_output_delay 1000.0000 -clock [get_clocks {tclk}] -max -add_delay [get_ports {done}]
+###############################################################################
+# Environment
+###############################################################################
+set_load -pin_load 0.0500 [get_ports {done}]
+set_load -pin_load 0.0500 [get_ports {code[5]}]
+set_load -pin_load 0.0500 [get_ports {code[4]}]
+set_load -pin_load 0.0500 [get_ports {code[3]}]
+set_load -pin_load 0.0500 [get_ports {code[2]}]
+set_load -pin_load 0.0500 [get_ports {code[1]}]
+set_load -pin_load 0.0500 [get_ports {code[0]}]
+set_load -pin_load 0.0200 [get_ports {code_sel[5]}]
+set_load -pin_load 0.0200 [get_ports {code_sel[4]}]
+set_load -pin_load 0.0200 [get_ports {code_sel[3]}]
+set_load -pin_load 0.0200 [get_ports {code_sel[2]}]
+set_load -pin_load 0.0200 [get_ports {code_sel[1]}]
+set_load -pin_load 0.0200 [get_ports {code_sel[0]}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin {X} -input_transition_rise 0.0000 -input_transition_fall 0.0000 [get_ports {clk}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin {Y} -input_transition_rise 0.0000 -input_transition_fall 0.0000 [get_ports {cmp}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin {X} -input_transition_rise 0.0000 -input_transition_fall 0.0000 [get_ports {rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin {X} -input_transition_rise 0.0000 -input_transition_fall 0.0000 [get_ports {search}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin {X} -input_transition_rise 0.0000 -input_transition_fall 0.0000 [get_ports {trim[5]}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin {X} -input_transition_rise 0.0000 -input_transition_fall 0.0000 [get_ports {trim[4]}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin {X} -input_transition_rise 0.0000 -input_transition_fall 0.0000 [get_ports {trim[3]}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin {X} -input_transition_rise 0.0000 -input_transition_fall 0.0000 [get_ports {trim[2]}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin {X} -input_transition_rise 0.0000 -input_transition_fall 0.0000 [get_ports {trim[1]}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin {X} -input_transition_rise 0.0000 -input_transition_fall 0.0000 [get_ports {trim[0]}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
+###############################################################################
+# Design Rules
+###############################################################################
