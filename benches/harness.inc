@@ -2,12 +2,13 @@
 
 .include $ROOT/spice/revtrim.spice
 
-* supplies
+* tester procedure step 1, supply ramp
 vdd vdd 0 pwl(0 0 10u {vdd})
 vio vio 0 pwl(0 0 10u {vdd})
 vch vch 0 {vdd}
 
-* tester pins through standard cells
+* tester pins through standard cells, TCLK running from the ramp, RST_N released
+* (tester procedure step 2) and SEARCH raised (step 5)
 vtclk tclk_src 0 pulse(0 {vdd} 10u 2n 2n 10u 20u)
 vrst rst_src 0 pwl(0 0 20u 0 20.01u {vdd})
 vsearch search_src 0 pwl(0 0 {search_on} 0 {search_on + 10n} {vdd} {search_off} {vdd} {search_off + 10n} 0)
@@ -15,7 +16,7 @@ xbtclk tclk_src 0 0 vio vio TCLK sky130_fd_sc_hd__buf_2
 xbrst rst_src 0 0 vio vio RST_N sky130_fd_sc_hd__buf_2
 xbsearch search_src 0 0 vio vio SEARCH sky130_fd_sc_hd__buf_2
 
-* dac codes 10, 20 and 5
+* dac codes 10, 20 and 5, DAC_CC at 10 for the check of step 9
 vhi code_hi 0 pwl(0 0 10u {vdd})
 xcc5 0 0 0 vio vio DAC_CC5 sky130_fd_sc_hd__buf_2
 xcc4 0 0 0 vio vio DAC_CC4 sky130_fd_sc_hd__buf_2
@@ -41,7 +42,7 @@ xmcc IOUT_CC IOUT_CC vch vch sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16
 xmota IOUT_OTA IOUT_OTA vch vch sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfb IOUT_FB IOUT_FB vch vch sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tester current source, 100 MOhm and 100 pF
+* tester current source, 100 MOhm and 100 pF, forced in step 4
 iitest 0 ITEST pwl(0 0 {itest_on} 0 {itest_on + 10n} 1u)
 ritest ITEST 0 100meg
 citest ITEST 0 100p

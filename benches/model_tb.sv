@@ -40,7 +40,9 @@ module model_tb;
 
     // tester sequence at 27 C, then the code held over temperature
     initial begin
-        #20000 rst_n = 1'b1;
+        trim = 6'd25;
+        #1000 $display("model_untrimmed %.9f", imaster_ua);
+        #19000 rst_n = 1'b1;
         #10000 itest_ua = 1.0;
         #41000 search = 1'b1;
         repeat (9) @(posedge tclk);
@@ -51,6 +53,7 @@ module model_tb;
         search = 1'b0;
         itest_ua = 0.0;
         #1000 $display("model_code %0d", trim);
+        $display("model_trimmed %.9f", imaster_ua);
         for (int step = 0; step <= 7; step++) begin
             temp_c = 10.0 * step;
             #1000 $display("model_point %0d %.9f", 10 * step, imaster_ua);

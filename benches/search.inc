@@ -1,7 +1,8 @@
-* whole-macro search as the tester runs it: SEARCH from 71 to 235 us, CODE written back to TRIM,
-* and the master read 55 us after SEARCH falls, once the line has recovered from the copy's steering
+* whole-macro search as the tester procedure runs it: SEARCH from 71 to 235 us, CODE written back
+* to TRIM, and the master read 55 us after SEARCH falls, once the line has recovered from the
+* copy's steering
 
-* tester writes CODE back to TRIM
+* tester procedure step 7, CODE written to TRIM
 xbt5 CODE5 0 0 vio vio TRIM5 sky130_fd_sc_hd__buf_2
 xbt4 CODE4 0 0 vio vio TRIM4 sky130_fd_sc_hd__buf_2
 xbt3 CODE3 0 0 vio vio TRIM3 sky130_fd_sc_hd__buf_2
@@ -11,12 +12,16 @@ xbt0 CODE0 0 0 vio vio TRIM0 sky130_fd_sc_hd__buf_2
 
 .control
 save v(vdd) v(ITEST) v(DONE) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
-+ @m.xdut.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id] @m.xmcc.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 500n 300u
 let imaster = @m.xdut.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
+let iout_cc = abs(@m.xmcc.msky130_fd_pr__pfet_01v8_lvt[id])
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 meas tran imaster_a avg imaster from=290u to=300u
+
+* tester procedure step 9, IOUT_CC at code 10 read through the channel mirror
+meas tran iout_cc_a avg iout_cc from=290u to=300u
 meas tran done_at when v(DONE)=$&half rise=1
 meas tran v_itest_search_v avg v(ITEST) from=100u to=230u
 meas tran v_itest_low_peak_v max v(ITEST) from=20u to=70u
@@ -32,6 +37,9 @@ let imaster_ua = imaster_a * 1e6
 let code = 32 * (bit5 gt half) + 16 * (bit4 gt half) + 8 * (bit3 gt half) + 4 * (bit2 gt half) + 2 * (bit1 gt half) + (bit0 gt half)
 let done_after_search_us = (done_at - 71u) * 1e6
 let itest_loss_pct = v_itest_search_v / 100meg / 1u * 100
+let iout_cc_ua = iout_cc_a * 1e6
+let dac_check_error_pct = (iout_cc_ua - 1) * 100
 print trim_error_pct imaster_ua code done_after_search_us v_itest_search_v itest_loss_pct v_itest_low_peak_v
+print iout_cc_ua dac_check_error_pct
 rusage time
 .endc

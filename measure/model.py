@@ -104,14 +104,26 @@ def parse_held(text, key="held"):
 
 
 def parse_model(text):
-    """Code and master current over temperature from the model's run."""
+    """Code, untrimmed and trimmed master current at 27 C, and the master over temperature from the model's run."""
     found = lines_of(text, "model_code")
     if len(found) != 1:
         raise MeasureError(f"the model printed {len(found)} codes, not one")
     code = numbers(found[0], 1)[0]
     if code != int(code) or not 0 <= code <= 63:
         raise MeasureError(f"model code {code:g} is not a trim code")
-    return int(code), parse_held(text, "model_point")
+    untrimmed = one_line(text, "model_untrimmed", 1)[0]
+    trimmed = one_line(text, "model_trimmed", 1)[0]
+    if not (untrimmed > 0 and trimmed > 0):
+        raise MeasureError("the model's master current is not positive")
+    return int(code), untrimmed, trimmed, parse_held(text, "model_point")
+
+
+def trim_figures(parameters):
+    """Reach of codes 0 and 63 against code 25, and the largest step between adjacent codes in %, from the unit weights."""
+    def units(code):
+        return parameters["MASTER_FIXED"] + sum(parameters[f"MASTER_BIT{bit}"] for bit in BITS if code >> bit & 1)
+    steps = [(units(code + 1) / units(code) - 1) * 100 for code in range(63)]
+    return {"range_low": units(0) / units(25), "range_high": units(63) / units(25), "step_max_pct": max(steps)}
 
 
 def quadratic(temperatures, values):
@@ -227,7 +239,7 @@ def main():
                                                      expand(root / "benches/model_fit.sp", root), node))
         core, bits = parse_blocks(blocks_log)
         parameters = fit(core, bits, off, on, trip, unit)
-        code, model = parse_model(run_model(folder, root, parameters))
+        code, untrimmed, trimmed, model = parse_model(run_model(folder, root, parameters))
         held_code = " ".join(f"trim{bit} = {code >> bit & 1}" for bit in BITS)
         held_log = simulate(folder, "held", deck("model check held code", header, netlist, kit_cells,
                                                  expand(root / "benches/model_held.sp", root), f".param {held_code}"))
@@ -242,6 +254,11 @@ def main():
         print(f"point {temperature:g} {transistors[temperature]:.6f} {model[temperature]:.6f}")
     print(f"code = {code}")
     print(f"model_error_pct = {error:.6g}")
+    print(f"model_untrimmed_ua = {untrimmed:.6g}")
+    print(f"model_trim_error_pct = {(trimmed / TESTER_UA - 1) * 100:.6g}")
+    print(f"model_held_drift_pct = {max(abs(current / TESTER_UA - 1) for current in model.values()) * 100:.6g}")
+    for name, value in trim_figures(parameters).items():
+        print(f"model_{name} = {value:.6g}")
     for log in (comparator_log, dacs_log, blocks_log, held_log):
         print("".join(re.findall(r"(?m)^Total analysis time.*\n", log)), end="")
     return 0

@@ -39,9 +39,11 @@ def test_known_block_runs():
 
 
 def test_known_check():
-    code, points = model.parse_model(read("model_tt.log"))
+    code, untrimmed, trimmed, points = model.parse_model(read("model_tt.log"))
     transistors = model.parse_held(read("held_tt.log"))
     assert code == 28
+    assert untrimmed == pytest.approx(0.978437)
+    assert trimmed == pytest.approx(0.999542)
     assert points[0.0] == pytest.approx(0.997882)
     assert model.agreement(transistors, points) == pytest.approx(100 * (1 - 0.997882 / 0.998085), rel=1e-3)
 
@@ -80,6 +82,16 @@ def test_fit_reads_units_against_the_core_current():
     assert parameters["R_TC1"] == pytest.approx(0, abs=1e-12)
 
 
+def test_trim_figures_of_exact_weights():
+    parameters = {"MASTER_FIXED": 115.0, **{f"MASTER_BIT{bit}": 2.0 ** bit for bit in model.BITS}}
+    figures = model.trim_figures(parameters)
+    assert figures["range_low"] == pytest.approx(115 / 140)
+    assert figures["range_high"] == pytest.approx(178 / 140)
+    assert figures["step_max_pct"] == pytest.approx(100 / 115)
+    parameters["MASTER_BIT5"] = 33.0
+    assert model.trim_figures(parameters)["step_max_pct"] == pytest.approx(200 / 146)
+
+
 @pytest.mark.parametrize("low, high, worst", [(0.99, 1.005, 1.0), (0.996, 1.02, 2.0)])
 def test_agreement_takes_the_worst_either_sign(low, high, worst):
     transistors = dict.fromkeys(model.CHECK_TEMPERATURES, 1.0)
@@ -114,6 +126,8 @@ def test_missing_and_garbled_inputs_fail():
         model.parse_held(read("held_tt.log").replace("held 40", "held 45"))
     with pytest.raises(MeasureError, match="codes"):
         model.parse_model(read("model_tt.log").replace("model_code 28", ""))
+    with pytest.raises(MeasureError, match="model_trimmed"):
+        model.parse_model(read("model_tt.log").replace("model_trimmed", "model_trim"))
     with pytest.raises(MeasureError, match="not a trim code"):
         model.parse_model(read("model_tt.log").replace("model_code 28", "model_code 64"))
     with pytest.raises(MeasureError, match="temperatures differ"):
