@@ -1,0 +1,149 @@
+"""Table of every row's figure at each corner, for the datasheet, from the spec tables of signoff runs.
+
+This script generated the table of figures in doc/datasheet.md. It reads values.csv of a run on
+the schematic and of a run on the extracted core, the model bench's own figures from the latter's
+model/CORNER/command.log, and the limits from the configurations, and prints the table in markdown.
+"""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+CONFIGURATIONS = ("signoff/revtrim.limits.toml", "signoff/revtrim.toml", "signoff/bgr_core.limits.toml", "signoff/bgr_core.toml")
+
+# rows that the model bench predicts, with the model figure that stands for each
+MODEL_FIGURES = {
+    "function_typical": "model_trim_error_pct",
+    "function_corners": "model_trim_error_pct",
+    "untrimmed_window": "model_untrimmed_ua",
+    "trim_reach_down": "model_range_low",
+    "trim_reach_up": "model_range_high",
+    "trim_step": "model_step_max_pct",
+    "model_agreement": "model_error_pct",
+}
+
+
+class TableError(Exception):
+    pass
+
+
+def limit_text(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        text = f"{low:g} to {high:g}"
+    elif high is not None:
+        text = f"{high:g} or less"
+    elif low is not None:
+        text = f"{low:g} or more"
+    else:
+        raise TableError(f"row {spec.get('name')} has no limit")
+    unit = spec.get("unit", "")
+    return f"{text} {unit}".strip() + (" (stretch)" if spec.get("stretch") else "")
+
+
+def read_limits(root):
+    limits = {}
+    for name in CONFIGURATIONS:
+        path = Path(root, name)
+        if not path.is_file():
+            raise TableError(f"no configuration {path}")
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            limits[spec["name"]] = limit_text(spec)
+    return limits
+
+
+def read_values(path):
+    """{row: {corner: [values]}} in the order the rows first appear, from a spec table's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"no spec table {path}")
+    rows = {}
+    with path.open(newline="") as table:
+        reader = csv.DictReader(table)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise TableError(f"{path}: not a spec table (columns {reader.fieldnames})")
+        for line in reader:
+            corner = re.split(r"[ ,]", line["where"].strip(), maxsplit=1)[0]
+            if corner not in CORNERS:
+                raise TableError(f"{path}: row {line['row']} at unknown corner {line['where']!r}")
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{path}: row {line['row']} has value {line['value']!r}") from None
+            if not math.isfinite(value):
+                raise TableError(f"{path}: row {line['row']} has value {line['value']!r}")
+            rows.setdefault(line["row"], {}).setdefault(corner, []).append(value)
+    if not rows:
+        raise TableError(f"{path}: no rows")
+    return rows
+
+
+def read_model(folder):
+    """{corner: {figure: value}} from the model bench's command.log in each corner folder."""
+    figures = {}
+    for corner in CORNERS:
+        path = Path(folder, corner, "command.log")
+        if not path.is_file():
+            raise TableError(f"no model run {path}")
+        found = dict(re.findall(r"(?m)^(model_\w+) = (\S+)$", path.read_text()))
+        missing = sorted(set(MODEL_FIGURES.values()) - set(found))
+        if missing:
+            raise TableError(f"{path}: no {', '.join(missing)}")
+        figures[corner] = {name: float(value) for name, value in found.items()}
+    return figures
+
+
+def shown(values):
+    if not values:
+        return ""
+    low, high = min(values), max(values)
+    if low == high:
+        return f"{low:.4g}"
+    return f"{low:.4g} to {high:.4g}"
+
+
+def table(limits, schematic, extracted, model):
+    lines = ["| Row | Limit | Corner | Model | Schematic | Extracted core |", "|---|---|---|---|---|---|"]
+    names = list(extracted) + [name for name in schematic if name not in extracted]
+    for name in names:
+        if name not in limits:
+            raise TableError(f"row {name} is in no configuration")
+        for corner in CORNERS:
+            on_schematic = schematic.get(name, {}).get(corner, [])
+            on_layout = extracted.get(name, {}).get(corner, [])
+            if not on_schematic and not on_layout:
+                continue
+            predicted = shown([model[corner][MODEL_FIGURES[name]]]) if name in MODEL_FIGURES else ""
+            lines.append(f"| {name} | {limits[name]} | {corner} | {predicted} | {shown(on_schematic)} | {shown(on_layout)} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--schematic", required=True, help="spec folder of the run on the schematic")
+    parser.add_argument("--extracted", required=True, help="spec folder of the run on the extracted core")
+    parser.add_argument("--core-schematic", help="spec folder of the bgr_core run on its schematic")
+    parser.add_argument("--core-extracted", help="spec folder of the bgr_core run on its layout")
+    args = parser.parse_args(argv)
+    try:
+        limits = read_limits(Path.cwd())
+        schematic = read_values(Path(args.schematic, "values.csv"))
+        extracted = read_values(Path(args.extracted, "values.csv"))
+        for option, rows in ((args.core_schematic, schematic), (args.core_extracted, extracted)):
+            if option:
+                rows.update(read_values(Path(option, "values.csv")))
+        model = read_model(Path(args.extracted, "model"))
+        print(table(limits, schematic, extracted, model))
+    except (TableError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"figures_table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
