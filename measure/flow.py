@@ -242,6 +242,7 @@ def main():
     print(f"cell_count = {timing['slow']['cells']}")
     print(f"register_count = {timing['slow']['registers']}")
     print(f"flow CPU time: {user + system:.1f} s (user {user:.1f} s, system {system:.1f} s)")
+    print(f"Total tool time (seconds) = {user + system:.1f}")
     print("parasitics: 6_final.spef of the flow")
     return 0
 

@@ -6,6 +6,7 @@ or run, or its log cannot be read.
 """
 
 import os
+import resource
 import re
 import shutil
 import subprocess
@@ -118,7 +119,9 @@ def main():
     root = Path.cwd()
     try:
         folder.mkdir(parents=True, exist_ok=True)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         logs = {name: run(folder, name, [root / path for path in sources]) for name, sources in BENCHES.items()}
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
         bench, failed = parse_bench(logs["logic_tb"])
         reset, unknown = parse_reset(logs["logic_reset_tb"])
     except (MeasureError, OSError) as error:
@@ -128,6 +131,8 @@ def main():
         print(line)
     for name, value in {**bench, **reset}.items():
         print(f"{name} = {value}")
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    print(f"Total tool time (seconds) = {cpu:.1f}")
     return 0
 
 

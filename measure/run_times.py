@@ -1,12 +1,12 @@
-"""Analysis time of every ngspice run that a signoff run left, read from its logs."""
+"""Analysis time of every ngspice run, and CPU time of every other tool run, that a signoff run left, read from its logs."""
 
 import argparse
 import re
 import sys
 from pathlib import Path
 
-TIME_LINE = re.compile(r"^Total analysis time.*$", re.M)
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = +([0-9.eE+-]+)\s*$")
+TIME_LINE = re.compile(r"^Total (?:analysis|tool) time.*$", re.M)
+ANALYSIS = re.compile(r"^Total (analysis|tool) time \(seconds\) = +([0-9.eE+-]+)\s*$")
 FINISHED = "Note: Simulation executed from .control section"
 LOG_NAMES = ("run.log", "command.log")
 # A fault's folder holds signoff's own report of the faulty run under the name run.log; its
@@ -18,8 +18,8 @@ class MissingTime(Exception):
     pass
 
 
-def analysis_seconds(text):
-    """Sum of the analysis times that one log reports, or None for a deck run that never ended."""
+def analysis_seconds(text, kinds=("analysis", "tool")):
+    """Sum of the ngspice analysis and other tool times that one log reports, or None for a run that never ended."""
     lines = TIME_LINE.findall(text)
     if not lines:
         if FINISHED in text:
@@ -30,11 +30,12 @@ def analysis_seconds(text):
         match = ANALYSIS.match(line)
         if not match:
             raise MissingTime(f"unreadable line {line!r}")
-        total += float(match[1])
+        if match[1] in kinds:
+            total += float(match[2])
     return total
 
 
-def collect(folder):
+def collect(folder, kinds=("analysis", "tool")):
     """{run: seconds, or None where the run was cut before it ended}."""
     folder = Path(folder)
     if not folder.is_dir():
@@ -45,7 +46,7 @@ def collect(folder):
         if text.startswith(REPORT_START):
             continue
         try:
-            times[str(log.parent.relative_to(folder))] = analysis_seconds(text)
+            times[str(log.parent.relative_to(folder))] = analysis_seconds(text, kinds)
         except MissingTime as error:
             raise MissingTime(f"{log}: {error}") from None
     if not times:
@@ -71,7 +72,9 @@ def main(argv=None):
     print(f"unfinished = {len(times) - len(ended)}")
     if ended:
         longest = max(ended, key=ended.get)
+        tools = collect(args.folder, ("tool",))
         print(f"total_s = {sum(ended.values()):.1f}")
+        print(f"tool_s = {sum(seconds for seconds in tools.values() if seconds is not None):.1f}")
         # the time alone: the list's first line names the run, and a second mention read as a double listing
         print(f"longest_s = {ended[longest]:.1f}")
     return 0
