@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges. Every case below held and was fixed in the plan or the circuit, except where the fix column says otherwise.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges, and R26 by the trim logic's own testbench. Every case below held and was fixed in the plan or the circuit, except where the fix column says otherwise.
 
-Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run signoff/revtrim.toml`` of the first cut. Figures of R13 to R25 come from the run named beside each, on the extracted core where it says so, at the corners it names. The rows of the project's own configuration that guard a case are named in the fix column.
+Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run signoff/revtrim.toml`` of the first cut. Figures of R13 to R26 come from the run named beside each, on the extracted core where it says so, at the corners it names. The rows of the project's own configuration that guard a case are named in the fix column.
 
 .. list-table::
    :header-rows: 1
@@ -166,5 +166,11 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - function_ff_low_supply in every whole run; ``make crossings``, macro at ff, 70 C, 1.62 V with nominal passives
      - +0.14% on code 12 (whole ``.ci/run`` of 23 December, extracted core); +0.19% on code 34 with nominal passives (crossing run)
 
+   * - R26
+     - DONE stayed high after SEARCH fell until the next TCLK edge, and a search raised again with no edge in between resumed at its old step.
+     - moderate
+     - DONE is gated by SEARCH, and the tester procedure asks for an RST_N pulse or one TCLK rising edge with SEARCH low between two searches.
+     - logic bench, SEARCH dropped in the middle of a search and after DONE, DONE read before any edge
+     - 0 failures in 2469 checks (logic, Icarus)
 
 Proposals not taken: comparing the master itself during the search, since the specification asks for a copy, and moving the copy gates off the line during the search, since each connection would disturb the master. The copy bits are steered at the drain instead.

@@ -1,6 +1,7 @@
 """Table of every row's figure at each corner, for the datasheet, from the spec tables of signoff runs.
 
-This script generated the table of figures in doc/datasheet.md. It reads values.csv of a run on
+This script generated the table of figures in doc/datasheet.md and, with --summary, the results
+table of README.md. It reads values.csv of a run on
 the schematic and of a run on the extracted core, the model bench's own figures from the latter's
 model/CORNER/command.log, and the limits from the configurations, and prints the table in markdown.
 """
@@ -123,12 +124,28 @@ def table(limits, schematic, extracted, model):
     return "\n".join(lines)
 
 
+def summary(limits, schematic, extracted, model):
+    """One line a row, each column the range over every corner and sample."""
+    lines = ["| Row | Limit | Model | Schematic | Extracted core |", "|---|---|---|---|---|"]
+    names = list(extracted) + [name for name in schematic if name not in extracted]
+    for name in names:
+        if name not in limits:
+            raise TableError(f"row {name} is in no configuration")
+        corners = [corner for corner in CORNERS if corner in schematic.get(name, {}) or corner in extracted.get(name, {})]
+        predicted = [model[corner][MODEL_FIGURES[name]] for corner in corners] if name in MODEL_FIGURES else []
+        on_schematic = [value for values in schematic.get(name, {}).values() for value in values]
+        on_layout = [value for values in extracted.get(name, {}).values() for value in values]
+        lines.append(f"| {name} | {limits[name]} | {shown(predicted)} | {shown(on_schematic)} | {shown(on_layout)} |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--schematic", required=True, help="spec folder of the run on the schematic")
     parser.add_argument("--extracted", required=True, help="spec folder of the run on the extracted core")
     parser.add_argument("--core-schematic", help="spec folder of the bgr_core run on its schematic")
     parser.add_argument("--core-extracted", help="spec folder of the bgr_core run on its layout")
+    parser.add_argument("--summary", action="store_true", help="one line a row, over every corner")
     args = parser.parse_args(argv)
     try:
         limits = read_limits(Path.cwd())
@@ -138,7 +155,7 @@ def main(argv=None):
             if option:
                 rows.update(read_values(Path(option, "values.csv")))
         model = read_model(Path(args.extracted, "model"))
-        print(table(limits, schematic, extracted, model))
+        print((summary if args.summary else table)(limits, schematic, extracted, model))
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"figures_table: {error}", file=sys.stderr)
         return 1

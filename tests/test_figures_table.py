@@ -32,6 +32,16 @@ def test_known_table():
     assert not any(key[2] == "ff_hot" for key in table)
 
 
+def test_summary_spans_the_corners():
+    limits = figures_table.read_limits(ROOT)
+    text = figures_table.summary(limits, figures_table.read_values(CASES / "schematic" / "values.csv"),
+                                 figures_table.read_values(CASES / "extracted" / "values.csv"),
+                                 figures_table.read_model(CASES / "extracted" / "model"))
+    rows = {cells(line)[0]: cells(line) for line in text.splitlines()[2:]}
+    assert rows["trim_step"][2:] == ["0.881 to 0.95", "0.7 to 0.9", "0.75 to 0.85"]
+    assert rows["function_typical"][2:] == ["-0.046", "-0.1", "-0.05"]
+
+
 def test_missing_and_garbled_inputs_fail(tmp_path):
     with pytest.raises(figures_table.TableError, match="no spec table"):
         figures_table.read_values(tmp_path / "values.csv")

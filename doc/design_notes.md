@@ -141,3 +141,15 @@ The case of ff, 70 C and 1.62 V with the ff_hot passives (low) is kept as the ro
 
 **Second mismatch draw.** Every row with mismatch samples was run once more on seed 7, outside CI (``signoff sim signoff/revtrim.toml BENCH --seed 7``, extracted core where the row says so), and all hold: trim_accuracy -0.66 to +0.68% over 15 samples (macro), untrimmed_window 0.876 to 1.111 uA, trim_reach_down 0.8198 to 0.8213, trim_reach_up 1.2710 to 1.2728 and trim_step 0.90% at most (trim_sweep, run while the copy's eighth unit was still a 24-device stack; the master array, which these rows read, is the same), dac_dnl 0.223 LSB at most (dac_linearity) and itest_pair_offset -0.393% (comparator). held_drift and startup have no samples, so a second draw does not apply to them.
 
+
+## Trim logic, model and flow
+
+**DONE held after SEARCH fell.** The logic cleared its sequence and DONE only on a TCLK rising edge that saw SEARCH low, so DONE stayed high after SEARCH fell until the next edge, and a search raised again with no edge in between resumed at its old step (it ended after 5 edges on code 31 in the logic bench's probe). DONE is now the sequence's end gated by SEARCH, so it falls with SEARCH, and the tester procedure asks for an RST_N pulse or one TCLK rising edge with SEARCH low between two searches. The logic bench checks that DONE is low once SEARCH has fallen, before any edge.
+
+**Bound of the fitted model's sweep.** The logic bench first held the code found on the fitted model to half the master's local step around the shifted trip. At an untrimmed current of 1.082 uA it missed by 0.05% of a step, because the copy's step (COPY_BIT0) is not the master's. The check now asks what the search guarantees: the found code's copy lies below the comparator's trip and the next code's copy at or above it. The strict nearest-code sweep runs on a model with exact weights.
+
+**Comparator fit deck with the DACs.** The model bench first swept the comparator's copy current in a deck that also held the six DAC instances of the bit-weight fit, and the 401-point sweep took 295 s at tt. The DAC bits have their own deck, and the comparator deck takes 8 s.
+
+**Flow timing on the clock tree's dummy load.** The routed trim logic has a clock-tree load cell (clkload0) whose output has no net, and the timing session's check of unannotated drivers asked OpenSTA for that net, which warned and stopped the bench. A driver pin with no net now counts as a driver with no loads.
+
+**Model against the transistors.** The model bench's fit at each corner puts its trimmed current within 0.020% (tt), 0.025% (ss_cold) and 0.011% (ff_hot) of the transistors' at the held code from 0 to 70 C, and within 0.005 to 0.034% at the four crossings (``signoff sim signoff/revtrim.toml model`` and ``signoff sim signoff/extra/crossings.toml model``, extracted core). The largest difference lies at 0 C, a fitted temperature, because the bit weights are fitted at 27 C only. The model's search at 27 C ends on code 28 at tt and 12 at ff_hot, the codes of the transistor macro bench, and on 42 at ss_cold, where the macro bench searches at 0 C and ends on 43.
