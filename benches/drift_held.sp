@@ -42,7 +42,7 @@ xmfb iout_fb iout_fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16
 xcore vdd 0 vgp vgp icore ibias vtrim sense bgr_core
 xtrim vdd 0 icore vtrim vtrim imaster icopy sense search_buf c5 c4 c3 c2 c1 c0 trim_mirror
 xdacb vdd 0 imaster ibias vbn vcn dac_bias
-xcmp vdd 0 itest itest icopy search_buf cmp comparator
+xcmp vdd 0 itest itest icopy search_buf cmp cmp_vc cmp_vc comparator
 ritest itest 0 100meg
 citest itest 0 100p
 

@@ -19,7 +19,7 @@ ccopy icopy 0 60f
 vinj sense itest dc 0 ac 1
 iinj 0 sense dc 0 ac 0
 
-xdut vdd 0 itest sense icopy search cmp comparator
+xdut vdd 0 itest sense icopy search cmp cmp_vc cmp_vc comparator
 
 .control
 let pins = vector(3)

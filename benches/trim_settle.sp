@@ -28,7 +28,7 @@ xbufs search_src 0 0 vdd vdd search sky130_fd_sc_hd__buf_2
 xcore vdd 0 vgp vgp icore ibias vtrim sense bgr_core
 xtrim vdd 0 icore vtrim vtrim imaster icopy_out sense search c5 c4 c3 c2 c1 c0 trim_mirror
 xdacb vdd 0 imaster ibias vbn vcn dac_bias
-xcmp vdd 0 itest itest icopy search cmp comparator
+xcmp vdd 0 itest itest icopy search cmp cmp_vc cmp_vc comparator
 
 * ammeter on the copy output
 vcopy icopy_out icopy 0

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges, and R26 by the trim logic's own testbench. Every case below held and was fixed in the plan or the circuit, except where the fix column says otherwise.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges, R26 by the trim logic's own testbench, and R27 and R28 in the runs for the datasheet. Every case below held and was fixed in the plan or the circuit, except where the fix column says otherwise.
 
-Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run signoff/revtrim.toml`` of the first cut. Figures of R13 to R26 come from the run named beside each, on the extracted core where it says so, at the corners it names. The rows of the project's own configuration that guard a case are named in the fix column.
+Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run signoff/revtrim.toml`` of the first cut. Figures of R13 to R28 come from the run named beside each, on the extracted core where it says so, at the corners it names. The rows of the project's own configuration that guard a case are named in the fix column.
 
 .. list-table::
    :header-rows: 1
@@ -165,12 +165,23 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - While SEARCH is low the pin rests on the comparator's input stack as a diode, so the regulator only pulls it down at SEARCH. Row function_ff_low_supply (macro at ff_hot with the supply at 1.62 V).
      - function_ff_low_supply in every whole run; ``make crossings``, macro at ff, 70 C, 1.62 V with nominal passives
      - +0.14% on code 12 (whole ``.ci/run`` of 23 December, extracted core); +0.19% on code 34 with nominal passives (crossing run)
-
    * - R26
      - DONE stayed high after SEARCH fell until the next TCLK edge, and a search raised again with no edge in between resumed at its old step.
      - moderate
      - DONE is gated by SEARCH, and the tester procedure asks for an RST_N pulse or one TCLK rising edge with SEARCH low between two searches.
      - logic bench, SEARCH dropped in the middle of a search and after DONE, DONE read before any edge
      - 0 failures in 2469 checks (logic, Icarus)
+   * - R27
+     - At ss the three stacked sink devices of the comparator run near triode at the low pin voltage, so the regulated cascode's offset moves the trip by 0.19%/mV, and five samples spread the trip from -1.14 to +0.75% at ss_cold.
+     - moderate
+     - The cascode amplifier's pair is 16 by 4 um and its loads 2 by 8 um. The sink stacks' low drain voltage at ss stays.
+     - comparator with mismatch samples at ss_cold and at ss with 27 C, outside CI; trim_accuracy at every corner in CI
+     - -0.55 to +0.43% at ss_cold, -0.12 to +0.07% at tt (comparator, schematic, five samples)
+   * - R28
+     - The comparator's regulated cascode is a feedback loop that no bench broke, and it held 44.5 degrees at ss with low passives (a crossing).
+     - serious
+     - The loop is closed at the level above so that a bench can break it, and its pole capacitor is 0.65 pF. Row cascode_regulator_phase_margin.
+     - cascode_loop at every corner in CI and at the crossings
+     - 71.5 degrees at tt, 63.5 degrees worst at the ss crossing with low passives (cascode_loop, schematic)
 
 Proposals not taken: comparing the master itself during the search, since the specification asks for a copy, and moving the copy gates off the line during the search, since each connection would disturb the master. The copy bits are steered at the drain instead.

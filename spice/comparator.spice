@@ -1,4 +1,4 @@
-.subckt comparator VDD VSS itest itest_sense icopy search cmp
+.subckt comparator VDD VSS itest itest_sense icopy search cmp vc vc_gate
 
 * search complement
 xis searchb search VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -24,15 +24,16 @@ xcin itest VSS sky130_fd_pr__cap_mim_m3_1 w=140 l=140 $ 40 pF, bounds the crosso
 xmc1 k1 ng VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches the input stack
 xmc2 k2 ng k1 VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xmc3 k3 ng k2 VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xcas icopy vc k3 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low vt, its gate stays inside the amplifier range
+* the cascode loop closes at the level above, vc to vc_gate, so that a bench can break it
+xcas icopy vc_gate k3 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low vt, its gate stays inside the amplifier range
 
 * regulated cascode, holds k3 at the itest voltage
 xat at pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the reference
-xa1 ad itest_sense at VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 mV sigma, room for vc above the pair
-xa2 vc k3 at VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xa3 ad ad VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa4 vc ad VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt load leaves the pair 0.2 V
-xcc vc VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, dominant pole of the cascode loop
+xa1 ad itest_sense at VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.74 mV sigma, room for vc above the pair
+xa2 vc k3 at VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xa3 ad ad VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 um2, since the loads' mismatch set most of the trip offset at ss
+xa4 vc ad VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low vt load leaves the pair 0.2 V
+xcc vc VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF, dominant pole of the cascode loop with the larger pair and loads
 xvo vc searchb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gain stage with clamps to the node

@@ -22,7 +22,7 @@ xdac_cc VDD VSS vbn vcn DAC_CC5 DAC_CC4 DAC_CC3 DAC_CC2 DAC_CC1 DAC_CC0 IOUT_CC 
 xdac_ota VDD VSS vbn vcn DAC_OTA5 DAC_OTA4 DAC_OTA3 DAC_OTA2 DAC_OTA1 DAC_OTA0 IOUT_OTA bias_dac
 xdac_fb VDD VSS vbn vcn DAC_FB5 DAC_FB4 DAC_FB3 DAC_FB2 DAC_FB1 DAC_FB0 IOUT_FB bias_dac
 
-xcmp VDD VSS ITEST ITEST icopy search_buf cmp comparator
+xcmp VDD VSS ITEST ITEST icopy search_buf cmp cmp_vc cmp_vc comparator
 
 * spice names ignore case, so the buffered SEARCH runs on search_buf
 xlogic VDD VSS TCLK RST_N SEARCH cmp TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0

@@ -77,23 +77,23 @@ The comparator's MIM is almost all the 40 pF on ITEST, which holds the ITEST reg
 | DAC_CC[5:0], DAC_OTA[5:0], DAC_FB[5:0] | input | DAC codes, static |
 | TRIM[5:0] | input | held trim code from the chip's trim register |
 | SEARCH | input | 1 runs the search and turns the comparator and copy array on |
-| TCLK | input | 50 kHz trim clock, used only while SEARCH is high |
+| TCLK | input | 50 kHz trim clock. It clocks the search while SEARCH is high, and one rising edge with SEARCH low clears the search sequence |
 | RST_N | input | asynchronous reset of the trim logic |
 | ITEST | input (current) | 1.00 uA forced by the tester, held at 0.10 to 0.32 V while SEARCH is high; while SEARCH is low the pin rests on the input stack as a diode (about 0.6 V with 1 uA forced, VSS with none) |
-| CODE[5:0], DONE | output | search result and its valid flag |
+| CODE[5:0], DONE | output | search result, held until the next search or reset, and its valid flag, which falls with SEARCH |
 
 The search starts on the first TCLK rising edge after SEARCH rises. Two periods let the copy array and the comparator settle, then each of six periods sets the next trial bit and keeps it if cmp is 1 on the following edge, MSB first. DONE rises on the eighth edge. The copy array is seven eighths of a unit lighter than the master: half a unit makes the search end on the code nearest the tester current, and three eighths offset the comparator's trip below the tester current (the current lost in the tester's 100 MOhm at the pin and the comparator's offset, 0.19 to 0.28% over the corners in the comparator bench of the whole `.ci/run` of 23 December, schematic comparator).
 
 ## Set-up
 
-The machine needs ngspice with its d_cosim and Icarus bridge, Icarus Verilog, Magic, Netgen, KLayout, Python 3 and `signoff`, the project's sign-off tool. The PDK is sky130A under $PDK_ROOT. The Python packages, klayout among them, are installed into build/venv from requirements.txt. Two commands do all the set-up and the work:
+The machine needs ngspice with its d_cosim and Icarus bridge, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with its flow scripts under $FLOW_HOME, Python 3 and `signoff`, the project's sign-off tool. The PDK is sky130A under $PDK_ROOT. The Python packages, klayout among them, are installed into build/venv from requirements.txt. Two commands do all the set-up and the work:
 
 ```
 make macro    # the whole macro at typical: search, trimmed master current and code
 make check    # builds, draws bgr_core, runs the tests of measure/, runs signoff on each configuration, prints signoff/pending
 ```
 
-Outside CI, `make mismatch` runs the untrimmed current over 30 mismatch seeds a corner with the core's sensitivity table, `make crossings` runs the crossings, and `make layout-png` draws doc/bgr_core_layout.png from the GDS.
+Outside CI, `make mismatch` runs the untrimmed current over 30 mismatch seeds a corner with the core's sensitivity table, `make crossings` runs the crossings, and `make layout-png` draws doc/bgr_core_layout.png from the GDS. `make logic` runs the trim logic's testbench and reset test in Icarus, `make flow` runs the trim logic through the stock OpenROAD flow into build/flow (its own `make lvs` fails as installed and is left out), and `make plots` draws the datasheet's plots from a whole run and `make mismatch`.
 
 `.ci/run` installs what is missing and calls `make check`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that every failure is on signoff/pending, which `make check` prints.
 
@@ -104,8 +104,10 @@ Outside CI, `make mismatch` runs the untrimmed current over 30 mismatch seeds a 
 | spice/ | one subcircuit a file: bgr_core (with ota and startup), trim_mirror, dac_bias, bias_dac, comparator, trim_logic and the top level revtrim |
 | layout/ | the klayout.db script that draws bgr_core and the script that pictures it |
 | rtl/ | the search logic in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice decks, one a bench, and the tester harness they share |
-| measure/ | Python measurements and command benches (DAC linearity, held-code drift, start-up, mismatch spread, block area, run times) |
+| model/ | the real-number SystemVerilog model of the macro |
+| flow/ | the OpenROAD flow script of the trim logic, its configuration and constraints |
+| benches/ | ngspice decks, one a bench, the tester harness they share, and the SystemVerilog testbenches of the logic and the model |
+| measure/ | Python measurements and command benches (DAC linearity, held-code drift, start-up, the model's fit, the logic benches, the flow, mismatch spread, block area, run times) |
 | tests/ | tests of measure/, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations (revtrim of kind models, bgr_core of kind analog), the locked limits and the pending list; signoff/extra/ holds the configurations of the runs outside CI |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, tester procedure, design review table and design notes, and the scripts that draw the datasheet's plots and table |

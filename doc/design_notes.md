@@ -93,6 +93,10 @@ The case of ff, 70 C and 1.62 V with the ff_hot passives (low) is kept as the ro
 
 **Thin margin of the ITEST pair offset on a second draw.** On the CI draw the 3 sigma trip offset of five samples is -0.26%; on seed 7 it is -0.393% against 0.4% (``signoff sim signoff/revtrim.toml comparator --seed 7``, schematic). Five samples give a loose estimate of 3 sigma, and the pair's area is the place to win margin; not changed yet.
 
+**Trip offset spread at ss.** On the schematic with five mismatch samples a corner, the trip against the pin current spread from -1.14 to +0.75% at ss_cold (0 C, 1.62 V), -0.51 to +0.29% at ss with 27 C over ten samples of two draws, and only -0.13 to +0.09% at tt. At ss the pin sits near 0.10 to 0.13 V, so the three stacked sink devices run close to triode and the trip moves by 0.19%/mV of the regulated cascode's offset (0.02%/mV at tt), and by 1.6%/mV between the two sink stacks (perturbed runs at ss_cold, schematic). The cascode amplifier's loads (lvt, 1 by 4 um) gave most of that offset. Its pair is now 16 by 4 um and its loads 2 by 8 um, which gives -0.55 to +0.43% at ss_cold, -0.31 to +0.17% at ss with 27 C and -0.12 to +0.07% at tt (``signoff sim signoff/revtrim.toml comparator --schematic``, seeds of CI and 7). The rest at ss comes from the sink stacks' low drain voltage, which the pin level sets, and is not changed. The trim runs at 27 C, where trim_accuracy covers every process and supply corner.
+
+**Regulated cascode loop.** No bench measured the loop of the regulated cascode, so the comparator now brings the amplifier output and the cascode gate out as two pins, joined at the level above, and cascode_loop breaks the loop there. With the first 0.2 pF pole capacitor it held 62.4, 50.9 and 65.4 degrees at tt, ss_cold and ff_hot and 44.5 and 47.1 degrees at the ss crossings (low and nominal passives). With the larger pair and loads the capacitor is 0.65 pF, and the loop holds 63.5 degrees or more at every corner and crossing (cascode_loop, schematic). The own row cascode_regulator_phase_margin holds it to 50 degrees.
+
 ## dac_bias and bias_dac
 
 **Mirror drains near 5 mV.** The first bottom device of the vcn diode (lvt, 8 by 1 um) was strongly on and pushed the reference into triode (vbn 0.74 V, full scale 4.7 uA). A regular-threshold device of 1 by 6 um now drops about 0.15 V.
