@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges, R26 by the trim logic's own testbench, and R27 and R28 in the runs for the datasheet. Every case below held and was fixed in the plan or the circuit, except where the fix column says otherwise.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges, R26 by the trim logic's own testbench, and R27 and R28 in the runs for the datasheet. Every case below held and was fixed in the plan or the circuit, except where the fix column says otherwise (R27).
 
 Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run signoff/revtrim.toml`` of the first cut. Figures of R13 to R28 come from the run named beside each, on the extracted core where it says so, at the corners it names. The rows of the project's own configuration that guard a case are named in the fix column.
 
@@ -174,9 +174,9 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
    * - R27
      - At ss the three stacked sink devices of the comparator run near triode at the low pin voltage, so the regulated cascode's offset moves the trip by 0.19%/mV, and five samples spread the trip from -1.14 to +0.75% at ss_cold.
      - moderate
-     - The cascode amplifier's pair is 16 by 4 um and its loads 2 by 8 um. The sink stacks' low drain voltage at ss stays.
-     - comparator with mismatch samples at ss_cold and at ss with 27 C, outside CI; trim_accuracy at every corner in CI
-     - -0.55 to +0.43% at ss_cold, -0.12 to +0.07% at tt (comparator, schematic, five samples)
+     - The cascode amplifier's pair is 16 by 4 um and its loads 2 by 8 um. The sink stacks' low drain voltage at ss stays, so row itest_pair_offset_slow (ss, 27 C) is unmet and stands on signoff/pending.
+     - itest_pair_offset_slow, comparator with five mismatch samples at ss with 27 C; trim_accuracy at every corner
+     - 3 sigma -0.56 to +0.36% at ss and 27 C against 0.4%; -0.12 to +0.07% over the samples at tt (comparator, schematic)
    * - R28
      - The comparator's regulated cascode is a feedback loop that no bench broke, and it held 44.5 degrees at ss with low passives (a crossing).
      - serious

@@ -17,10 +17,11 @@ from pathlib import Path
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CONFIGURATIONS = ("signoff/revtrim.limits.toml", "signoff/revtrim.toml", "signoff/bgr_core.limits.toml", "signoff/bgr_core.toml")
 
-# rows that the model bench predicts, with the model figure that stands for each
+# rows that the model bench predicts, with the model figure that stands for each; the model searches at 27 C,
+# so it stands for the rows trimmed at 27 C
 MODEL_FIGURES = {
     "function_typical": "model_trim_error_pct",
-    "function_corners": "model_trim_error_pct",
+    "trim_accuracy": "model_trim_error_pct",
     "untrimmed_window": "model_untrimmed_ua",
     "trim_reach_down": "model_range_low",
     "trim_reach_up": "model_range_high",
@@ -35,7 +36,9 @@ class TableError(Exception):
 
 def limit_text(spec):
     low, high = spec.get("min"), spec.get("max")
-    if low is not None and high is not None:
+    if low is None and high == 0:
+        text = "0"
+    elif low is not None and high is not None:
         text = f"{low:g} to {high:g}"
     elif high is not None:
         text = f"{high:g} or less"
@@ -108,17 +111,21 @@ def shown(values):
     return f"{low:.4g} to {high:.4g}"
 
 
+def judged_corners(name, schematic, extracted):
+    """Corners at which the whole run judged the row; signoff sim runs a row at every corner it is given."""
+    source = extracted.get(name) or schematic.get(name, {})
+    return [corner for corner in CORNERS if corner in source]
+
+
 def table(limits, schematic, extracted, model):
     lines = ["| Row | Limit | Corner | Model | Schematic | Extracted core |", "|---|---|---|---|---|---|"]
     names = list(extracted) + [name for name in schematic if name not in extracted]
     for name in names:
         if name not in limits:
             raise TableError(f"row {name} is in no configuration")
-        for corner in CORNERS:
+        for corner in judged_corners(name, schematic, extracted):
             on_schematic = schematic.get(name, {}).get(corner, [])
             on_layout = extracted.get(name, {}).get(corner, [])
-            if not on_schematic and not on_layout:
-                continue
             predicted = shown([model[corner][MODEL_FIGURES[name]]]) if name in MODEL_FIGURES else ""
             lines.append(f"| {name} | {limits[name]} | {corner} | {predicted} | {shown(on_schematic)} | {shown(on_layout)} |")
     return "\n".join(lines)
@@ -131,10 +138,10 @@ def summary(limits, schematic, extracted, model):
     for name in names:
         if name not in limits:
             raise TableError(f"row {name} is in no configuration")
-        corners = [corner for corner in CORNERS if corner in schematic.get(name, {}) or corner in extracted.get(name, {})]
+        corners = judged_corners(name, schematic, extracted)
         predicted = [model[corner][MODEL_FIGURES[name]] for corner in corners] if name in MODEL_FIGURES else []
-        on_schematic = [value for values in schematic.get(name, {}).values() for value in values]
-        on_layout = [value for values in extracted.get(name, {}).values() for value in values]
+        on_schematic = [value for corner in corners for value in schematic.get(name, {}).get(corner, [])]
+        on_layout = [value for corner in corners for value in extracted.get(name, {}).get(corner, [])]
         lines.append(f"| {name} | {limits[name]} | {shown(predicted)} | {shown(on_schematic)} | {shown(on_layout)} |")
     return "\n".join(lines)
 

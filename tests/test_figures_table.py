@@ -27,7 +27,7 @@ def test_known_table():
     table = lines()
     assert cells(table[("function_typical", "-1.5 to 1.5 %", "tt")])[3:] == ["-0.046", "-0.1", "-0.05"]
     assert cells(table[("trim_step", "1 or less %", "tt")])[3:] == ["0.881", "0.8 to 0.9", "0.75 to 0.85"]
-    assert cells(table[("trim_step", "1 or less %", "ss_cold")])[3:] == ["0.95", "0.7", ""]
+    assert ("trim_step", "1 or less %", "ss_cold") not in table
     assert cells(table[("itest_pair_offset", "-0.4 to 0.4 %", "tt")])[3:] == ["", "", "-0.26 to 0.21"]
     assert not any(key[2] == "ff_hot" for key in table)
 
@@ -38,7 +38,7 @@ def test_summary_spans_the_corners():
                                  figures_table.read_values(CASES / "extracted" / "values.csv"),
                                  figures_table.read_model(CASES / "extracted" / "model"))
     rows = {cells(line)[0]: cells(line) for line in text.splitlines()[2:]}
-    assert rows["trim_step"][2:] == ["0.881 to 0.95", "0.7 to 0.9", "0.75 to 0.85"]
+    assert rows["trim_step"][2:] == ["0.881", "0.8 to 0.9", "0.75 to 0.85"]
     assert rows["function_typical"][2:] == ["-0.046", "-0.1", "-0.05"]
 
 

@@ -18,39 +18,64 @@ A current-mode (Banba) bandgap core sums a PTAT current, the delta VBE of pnp_05
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone (23 December, SIGNOFF PASS for bgr_core; revtrim SIGNOFF OPEN, with only the parts not built yet on signoff/pending), read from the spec tables of `signoff run signoff/revtrim.toml` and `signoff run signoff/bgr_core.toml` and from the runs' logs, at every corner and mismatch sample of the locked limits. bgr_core is drawn, so every bench of both configurations simulates its extracted layout (Magic, capacitance only) with the other blocks as schematics; the Netlist column says which. A row that is missed or not built yet stands in signoff/pending with its reason.
+The table gives each row's figure over every corner and mismatch sample that it is judged at, from three runs. The per-corner figures, the curves, the model and the logic are in the datasheet (doc/datasheet.md).
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
-|---|---|---|---|---|---|---|
-| function_typical, function_corners: trimmed master against 1.00 uA | within 1.5% | -0.05% (code 28) | +0.29% (code 43) | +0.24% (code 12) | extracted core | macro |
-| function_ff_low_supply (own row): ff, 70 C, 1.62 V | within 1.5% | | | +0.14% (code 12) | extracted core | macro |
-| trim_accuracy: trimmed at 27 C, 5 mismatch samples a corner | within 1.5% | -0.33 to +0.77% | -0.41 to +0.66% | +0.03 to +0.45% | extracted core | macro |
-| trim_residual (stretch) | within 0.8% | met in every sample, worst +0.77% | | | extracted core | macro |
-| untrimmed_window: master at code 25, 5 mismatch samples | 0.80 to 1.20 uA | 0.968 to 0.991 uA | 0.879 to 0.900 uA | 1.093 to 1.120 uA | extracted core | trim_sweep |
-| trim_reach_down, trim_reach_up | 0.8333 or less, 1.25 or more | 0.8201 to 0.8216 and 1.2710 to 1.2729 over every corner and sample | | | extracted core | trim_sweep |
-| trim_step: largest step, 5 mismatch samples | 1.0% | 0.89% | 0.90% | 0.89% | extracted core | trim_sweep |
-| trim_settle (own row): code steps, master and copy within 0.1% | 3 us | 1.58 us | 0.75 us | 0.91 us | extracted core | trim_settle |
-| held_drift: held code, 0 to 70 C, 1.62 to 1.98 V | 4% (stretch 2%) | 0.34% | 0.47% | 0.46% | extracted core | drift |
-| dac_compliance, each DAC at code 63, pin 0.35 to 1.45 V | 2% | 0.44% | 0.44% | 0.48% | schematic | dac |
-| dac_dnl, each DAC, 16 mismatch samples | 0.5 LSB | 0.29 LSB (worst of the three) | | | schematic | dac_linearity |
-| startup_time: master at 95% after a 10 us ramp, TRIM 0 and 63 | 50 us | 25.2 us | 27.5 us | 21.5 us | extracted core | startup |
-| no_zero_state: lowest settled master over every case | 0.95 or more | 0.990 | 0.996 | 0.992 | extracted core | startup |
-| loop_phase_margin: core OTA loop on its real load | 50 deg or more | 79.6 to 80.1 deg over the corners | | | extracted core | loop |
-| core_phase_margin (configuration bgr_core) | 50 deg or more | 79.6 to 80.1 deg over the corners | | | extracted core | core_loop |
-| core_untrimmed (own row, configuration bgr_core) | 0.80 to 1.20 uA | | 0.889 uA | 1.105 uA | extracted core | core_loop |
-| quiescent_power: SEARCH low, outputs excluded | 15 uW | 11.08 uW | | | extracted core | power |
-| itest_late_trim (own row): ITEST on at SEARCH | within 1.5% | -0.05% | +0.29% | +0.24% | extracted core | itest_late |
-| cmp_resolve_rise, cmp_resolve_fall (own rows) | 15 us | 0.55 us worst, at ss_cold | | | schematic | comparator |
-| cmp_polarity (own row) | 0 errors | 0 at every corner | | | schematic | comparator |
-| itest_pair_offset (own row): 3 sigma of 5 samples | within 0.4% | -0.26% | | | schematic | comparator |
-| trim_regulator_phase_margin (own row) | 50 deg or more | 60.4 to 62.3 deg over the corners | | | extracted core | trim_loop |
-| itest_regulator_phase_margin (own row) | 50 deg or more | 53.9 to 64.3 deg over the corners | | | schematic | itest_loop |
+- Extracted core: the whole `.ci/run` on a clean clone of 23 December (commit c463456), read from the spec tables of `signoff run signoff/revtrim.toml` and `signoff run signoff/bgr_core.toml`. bgr_core is its extracted layout (Magic, capacitance only) and every other block its schematic. Both configurations gave SIGNOFF PASS.
+- Schematic: `signoff sim` with `--schematic` of every bench of both configurations but the logic and the flow, which simulate no netlist, at tt, ss_cold and ff_hot, at the same circuit. The table shows each row at the corners at which the whole run judges it. signoff sim also ran the five samples of itest_pair_offset at ss_cold and ff_hot, where the whole run does not judge it: 3 sigma -1.40 to +0.92% at ss_cold, where the comparator runs at 0 C, and -0.20 to +0.19% at ff_hot.
+- Model: the real-number model's own figures, printed by the model bench of the whole run after its fit at each corner. The model searches at 27 C, so its trimmed current stands for function_typical and trim_accuracy (nominal, without mismatch).
+
+The DAC DNL rows are a model's figure in both netlist columns, computed from the unit currents of each mismatch sample of the bias_dac schematic. The table was generated by `doc/figures_table.py --summary` from the runs' spec tables.
+
+<!-- table start -->
+| Row | Limit | Model | Schematic | Extracted core |
+|---|---|---|---|---|
+| function_typical | -1.5 to 1.5 % | -0.0458 | -0.04588 | -0.04594 |
+| function_corners | -1.5 to 1.5 % |  | -0.3599 to 0.2357 | -0.3598 to 0.2356 |
+| trim_accuracy | -1.5 to 1.5 % | -0.2243 to 0.4587 | -0.3305 to 0.5886 | -0.4803 to 0.6553 |
+| trim_residual | -0.8 to 0.8 % (stretch) |  | -0.3305 to 0.5886 | -0.4803 to 0.6553 |
+| untrimmed_window | 0.8 to 1.2 uA | 0.8898 to 1.107 | 0.8701 to 1.118 | 0.8791 to 1.12 |
+| trim_reach_down | 0.8333 or less | 0.8207 to 0.821 | 0.8199 to 0.8216 | 0.8201 to 0.8216 |
+| trim_reach_up | 1.25 or more | 1.272 to 1.272 | 1.271 to 1.273 | 1.271 to 1.273 |
+| trim_step | 1 or less % | 0.8786 to 0.8845 | 0.8758 to 0.9191 | 0.8762 to 0.8963 |
+| held_drift | 4 or less % |  | 0.3383 to 0.4673 | 0.3383 to 0.4673 |
+| held_drift_tight | 2 or less % (stretch) |  | 0.3383 to 0.4673 | 0.3383 to 0.4673 |
+| dac_compliance_cc | 2 or less % |  | 0.4424 to 0.4775 | 0.4424 to 0.4775 |
+| dac_compliance_ota | 2 or less % |  | 0.4424 to 0.4775 | 0.4424 to 0.4775 |
+| dac_compliance_fb | 2 or less % |  | 0.4424 to 0.4775 | 0.4424 to 0.4775 |
+| dac_dnl_cc | 0.5 or less LSB |  | 0.027 to 0.1779 | 0.027 to 0.1779 |
+| dac_dnl_ota | 0.5 or less LSB |  | 0.0445 to 0.2948 | 0.0445 to 0.2948 |
+| dac_dnl_fb | 0.5 or less LSB |  | 0.04851 to 0.1604 | 0.04851 to 0.1604 |
+| startup_time | 50 or less us |  | 19.33 to 23.87 | 21.46 to 27.49 |
+| no_zero_state | 0.95 or more |  | 0.9912 to 0.9972 | 0.9897 to 0.9957 |
+| loop_phase_margin | 50 or more deg |  | 80.92 to 81.45 | 79.59 to 80.09 |
+| quiescent_power | 15 or less uW |  | 11.08 | 11.08 |
+| model_agreement | 1 or less % | 0.01064 to 0.02527 | 0.01054 to 0.02517 | 0.01064 to 0.02527 |
+| logic_bench | 0 |  |  | 0 |
+| logic_reset | 0 |  |  | 0 |
+| flow_violations | 0 |  |  | 0 |
+| flow_slack_slow | 0 or more ns |  |  | 0.9188 |
+| flow_slack_fast | 0 or more ns |  |  | 0.2304 |
+| itest_late_trim | -1.5 to 1.5 % |  | -0.3599 to 0.2357 | -0.3598 to 0.2356 |
+| function_ff_low_supply | -1.5 to 1.5 % |  | 0.1396 | 0.1395 |
+| cmp_resolve_rise | 15 or less us |  | 0.1357 to 0.7496 | 0.1357 to 0.7496 |
+| cmp_resolve_fall | 15 or less us |  | 0.1954 to 0.2749 | 0.1954 to 0.2749 |
+| cmp_polarity | 0 |  | 0 | 0 |
+| trim_regulator_phase_margin | 50 or more deg |  | 60.37 to 62.32 | 60.37 to 62.32 |
+| cascode_regulator_phase_margin | 50 or more deg |  | 70.29 to 74.85 | 70.29 to 74.85 |
+| itest_regulator_phase_margin | 50 or more deg |  | 54.22 to 64.3 | 54.22 to 64.3 |
+| itest_pair_offset | -0.4 to 0.4 % |  | -0.2482 to 0.2221 | -0.2482 to 0.2221 |
+| trim_settle | 3 or less us |  | 0.7705 to 1.324 | 0.7705 to 1.324 |
+| core_phase_margin | 50 or more deg |  | 80.91 to 81.44 | 79.59 to 80.08 |
+| core_untrimmed | 0.8 to 1.2 uA |  | 0.8886 to 1.105 | 0.8886 to 1.105 |
+<!-- table end -->
+
+A row that is missed or not built yet stands in signoff/pending with its reason. itest_pair_offset_slow, the comparator's trip offset at ss and 27 C where the tester trims a slow part, misses its own limit of 0.4% (3 sigma), and stays there with its attempt. trim_accuracy, which the trip offset feeds, holds at every corner and sample.
 
 The untrimmed current's spread over mismatch, from `make mismatch` (schematic, seed 11, 30 samples a corner), is 1.13% a sigma at tt (0.956 to 1.001 uA), 1.19% at ss_cold (0.868 to 0.911 uA) and 1.04% at ff_hot (1.081 to 1.127 uA).
 
 `make crossings` runs each block's shortest benches at the crossings of the specification's ranges: ss at 0 C and 1.62 V with nominal and with low passives, ff at 70 C and 1.62 V, and ff at 70 C and 1.98 V with high passives. Every row holds there; the figures are in doc/design_notes.md. The case of ff, 70 C and 1.62 V, where the ITEST pin once still charged at the first decision, is the own row function_ff_low_supply.
 
-The whole run took 87 CPU-minutes of ngspice analysis and 14 minutes on 8 cores; the longest run is startup at ff_hot (162 s). A second whole `.ci/run` of the same circuit on the same machine, later that day, gave the same verdicts but took 130 CPU-minutes and 20 minutes, every run about 1.5 times slower (startup 215 to 245 s a corner), so the analysis times move by that much from run to run.
+The whole run took 117 CPU-minutes, 116 of them ngspice analysis and 85 s the OpenROAD flow, and 18 minutes on 8 cores. The longest run is startup at ff_hot (191 s). Earlier whole runs of the circuit took 87 and 130 CPU-minutes, so the analysis times move by about 1.5 times from run to run on this machine.
 
 ![bgr_core layout](doc/bgr_core_layout.png)
 
@@ -64,7 +89,7 @@ bgr_core is drawn in 154.1 by 228.7 um (35,253 um2, from `make layout`), with it
 | trim_mirror | 1,667 | 14,954 | 5,457 | 270 |
 | dac_bias | 15 | 204 | 0 | 7 |
 | bias_dac, three | 468 | 3,795 | 0 | 0 |
-| comparator | 39 | 7,397 | 19,700 | 735 |
+| comparator | 39 | 7,485 | 19,924 | 735 |
 
 The comparator's MIM is almost all the 40 pF on ITEST, which holds the ITEST regulator's phase margin with a small pin capacitance. It can sit over the comparator's ITEST pair.
 

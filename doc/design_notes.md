@@ -91,11 +91,11 @@ The case of ff, 70 C and 1.62 V with the ff_hot passives (low) is kept as the ro
 
 **ITEST charging past the first decision.** With the pin tied to VSS while SEARCH was low, the tester's 1 uA had to charge 140 pF (tester and pin MIM) to the regulated level after SEARCH rose. At ff, 70 C and 1.62 V the pin sits at 0.32 V and was still charging at the bit-5 decision, so the search ended on code 31 at -1.78% (``make crossings``). While SEARCH is low the pin now rests on the input stack as a diode, about 0.6 V with 1 uA forced, and the regulator pulls it down within microseconds of SEARCH. The same crossing ends on code 33 at -0.49%.
 
-**Thin margin of the ITEST pair offset on a second draw.** On the CI draw the 3 sigma trip offset of five samples is -0.26%; on seed 7 it is -0.393% against 0.4% (``signoff sim signoff/revtrim.toml comparator --seed 7``, schematic). Five samples give a loose estimate of 3 sigma, and the pair's area is the place to win margin; not changed yet.
+**Thin margin of the ITEST pair offset on a second draw.** On the CI draw the 3 sigma trip offset of five samples was -0.26%, and on seed 7 -0.393% against 0.4% (``signoff sim signoff/revtrim.toml comparator --seed 7``, schematic). With the larger cascode amplifier below it is -0.33% on seed 7.
 
-**Trip offset spread at ss.** On the schematic with five mismatch samples a corner, the trip against the pin current spread from -1.14 to +0.75% at ss_cold (0 C, 1.62 V), -0.51 to +0.29% at ss with 27 C over ten samples of two draws, and only -0.13 to +0.09% at tt. At ss the pin sits near 0.10 to 0.13 V, so the three stacked sink devices run close to triode and the trip moves by 0.19%/mV of the regulated cascode's offset (0.02%/mV at tt), and by 1.6%/mV between the two sink stacks (perturbed runs at ss_cold, schematic). The cascode amplifier's loads (lvt, 1 by 4 um) gave most of that offset. Its pair is now 16 by 4 um and its loads 2 by 8 um, which gives -0.55 to +0.43% at ss_cold, -0.31 to +0.17% at ss with 27 C and -0.12 to +0.07% at tt (``signoff sim signoff/revtrim.toml comparator --schematic``, seeds of CI and 7). The rest at ss comes from the sink stacks' low drain voltage, which the pin level sets, and is not changed. The trim runs at 27 C, where trim_accuracy covers every process and supply corner.
+**Trip offset spread at ss.** On the schematic with five mismatch samples a corner, the trip against the pin current spread from -1.14 to +0.75% at ss_cold (0 C, 1.62 V), -0.51 to +0.29% at ss with 27 C over ten samples of two draws, and only -0.13 to +0.09% at tt. At ss the pin sits near 0.10 to 0.13 V, so the three stacked sink devices run close to triode and the trip moves by 0.19%/mV of the regulated cascode's offset (0.02%/mV at tt), and by 1.6%/mV between the two sink stacks (perturbed runs at ss_cold, schematic). The cascode amplifier's loads (lvt, 1 by 4 um) gave most of that offset. Its pair is now 16 by 4 um and its loads 2 by 8 um, which gives -0.55 to +0.43% at ss_cold, -0.31 to +0.17% at ss with 27 C and -0.12 to +0.07% at tt (``signoff sim signoff/revtrim.toml comparator --schematic``, seeds of CI and 7). The rest at ss comes from the sink stacks' low drain voltage, which the pin level sets, and is not changed: at ss and 27 C the trip moves by 1.6%/mV between the two sink stacks and by 0.06 and 0.08%/mV of the amplifier's pair and loads, so the stacks' own mismatch gives about 0.13% a sigma. The own row itest_pair_offset_slow judges the trip at ss, 1.62 V and 27 C, where the tester trims a slow part. It gives 3 sigma of -0.56 to +0.36% on CI's five samples against 0.4% (-0.94 to +0.63% before the change), so it stands on signoff/pending. Larger sink stacks or a higher pin level at ss would be the next attempts; either loads the ITEST regulator, whose margin is 54 degrees at tt. trim_accuracy, which the trip offset feeds, holds at every corner and sample.
 
-**Regulated cascode loop.** No bench measured the loop of the regulated cascode, so the comparator now brings the amplifier output and the cascode gate out as two pins, joined at the level above, and cascode_loop breaks the loop there. With the first 0.2 pF pole capacitor it held 62.4, 50.9 and 65.4 degrees at tt, ss_cold and ff_hot and 44.5 and 47.1 degrees at the ss crossings (low and nominal passives). With the larger pair and loads the capacitor is 0.65 pF, and the loop holds 63.5 degrees or more at every corner and crossing (cascode_loop, schematic). The own row cascode_regulator_phase_margin holds it to 50 degrees.
+**Regulated cascode loop.** No bench measured the loop of the regulated cascode, so the comparator now brings the amplifier output and the cascode gate out as two pins, joined at the level above, and cascode_loop breaks the loop there. With the first 0.2 pF pole capacitor it held 62.4, 50.9 and 65.4 degrees at tt, ss_cold and ff_hot and 44.5 and 47.1 degrees at the ss crossings (low and nominal passives). With the larger pair and loads the capacitor is 0.65 pF, and the loop holds 63.5 degrees or more at every corner and crossing (cascode_loop, schematic). The own row cascode_regulator_phase_margin holds it to 50 degrees. After the change the crossings were run again for the comparator, the ITEST loop, the macro and the model (``signoff sim signoff/extra/crossings.toml comparator itest_loop macro model``, extracted core): the search ends at -0.33% (code 23), +0.19% (34), -0.17% (3) and +0.003% (54), cmp resolves within 1.27 us, the ITEST loop holds 57.0 degrees or more and the model 0.034% or less.
 
 ## dac_bias and bias_dac
 
@@ -143,7 +143,7 @@ The case of ff, 70 C and 1.62 V with the ff_hot passives (low) is kept as the ro
 
 **A fault's report read as a cut run.** measure/run_times.py read every run.log under a signoff folder as an ngspice log, and a planted fault's folder holds signoff's own report of the faulty run under that name, so the whole run listed faults/comparator_output_polarity as unfinished. Logs that start as a signoff report are now passed over, and the fault's ngspice runs are read in its run/ folder. The listing keys each run by its folder, so one folder cannot be listed twice. The only other line that named a run was the last one, longest_s, which repeated the name of the longest run below the list whose first line already named it, and so reads as a second listing of that run. longest_s now gives the time alone.
 
-**Second mismatch draw.** Every row with mismatch samples was run once more on seed 7, outside CI (``signoff sim signoff/revtrim.toml BENCH --seed 7``, extracted core where the row says so), and all hold: trim_accuracy -0.66 to +0.68% over 15 samples (macro), untrimmed_window 0.876 to 1.111 uA, trim_reach_down 0.8198 to 0.8213, trim_reach_up 1.2710 to 1.2728 and trim_step 0.90% at most (trim_sweep, run while the copy's eighth unit was still a 24-device stack; the master array, which these rows read, is the same), dac_dnl 0.223 LSB at most (dac_linearity) and itest_pair_offset -0.393% (comparator). held_drift and startup have no samples, so a second draw does not apply to them.
+**Second mismatch draw.** Every row with mismatch samples was run once more on seed 7, outside CI (``signoff sim signoff/revtrim.toml BENCH --seed 7``, extracted core where the row says so), and all hold: trim_accuracy -0.66 to +0.68% over 15 samples (macro), untrimmed_window 0.876 to 1.111 uA, trim_reach_down 0.8198 to 0.8213, trim_reach_up 1.2710 to 1.2728 and trim_step 0.90% at most (trim_sweep, run while the copy's eighth unit was still a 24-device stack; the master array, which these rows read, is the same), dac_dnl 0.223 LSB at most (dac_linearity) and itest_pair_offset -0.393% (comparator). held_drift and startup have no samples, so a second draw does not apply to them. After the comparator's change the macro and the comparator were drawn again on seed 7 (``signoff sim signoff/revtrim.toml macro comparator --seed 7``, extracted core): trim_accuracy -0.66 to +0.49% over 15 samples, itest_pair_offset -0.33 to +0.23% at tt, and itest_pair_offset_slow -0.67 to +0.55% at ss and 27 C, missed as on CI's draw.
 
 
 ## Trim logic, model and flow
