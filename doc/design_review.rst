@@ -98,7 +98,7 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - serious
      - Every contributor gets area: OTA pair 72 by 8 um on a tail of one core unit, folded sinks 130 um2, loads 60 um2, turnaround units four times larger, mirror units 20 by 20 um. The sinks stay in weak inversion to keep vbn and vcn where the start-up reads them.
      - ``make mismatch`` (30 seeds a corner on a draw CI does not use, with the core's sensitivity table); untrimmed_window with 5 samples
-     - sigma 1.13% (0.956 to 1.001 uA), 1.19% at ss_cold, 1.04% at ff_hot (``make mismatch``, seed 11, schematic); untrimmed_window 0.879 to 1.120 uA over the CI samples and corners (trim_sweep, whole ``.ci/run`` of 23 December, extracted core)
+     - sigma 1.05% (0.957 to 0.999 uA), 1.11% at ss_cold, 0.98% at ff_hot (``make mismatch``, seed 11, schematic); untrimmed_window 0.879 to 1.120 uA over the CI samples and corners (trim_sweep, whole ``.ci/run`` of 23 December, extracted core)
    * - R15
      - The 1 ms supply ramp at ff_hot made no progress past about 0.2 us, so startup_time and no_zero_state had no value at that corner.
      - serious

@@ -148,7 +148,7 @@ def summary(limits, schematic, extracted, model):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--schematic", required=True, help="spec folder of the run on the schematic")
+    parser.add_argument("--schematic", required=True, nargs="+", help="spec folders of the runs on the schematic, a later one's rows replacing an earlier one's")
     parser.add_argument("--extracted", required=True, help="spec folder of the run on the extracted core")
     parser.add_argument("--core-schematic", help="spec folder of the bgr_core run on its schematic")
     parser.add_argument("--core-extracted", help="spec folder of the bgr_core run on its layout")
@@ -156,7 +156,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         limits = read_limits(Path.cwd())
-        schematic = read_values(Path(args.schematic, "values.csv"))
+        schematic = {}
+        for folder in args.schematic:
+            schematic.update(read_values(Path(folder, "values.csv")))
         extracted = read_values(Path(args.extracted, "values.csv"))
         for option, rows in ((args.core_schematic, schematic), (args.core_extracted, extracted)):
             if option:

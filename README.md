@@ -2,7 +2,7 @@
 
 revtrim is a production-trimmed bias hard macro for a multichannel SiPM readout chip on SKY130 (sky130A). It makes one master current of 1.00 uA, trimmed on the tester to within 1.5%, and hands it to a channel through three 6-bit sink DACs with a 100 nA LSB. The DACs bias the channel's current conveyor, its shaper OTA and the shaper's DC feedback loop.
 
-A current-mode (Banba) bandgap core sums a PTAT current, the delta VBE of pnp_05v5 at 1:8 across res_high_po, and a CTAT current, VBE across res_high_po. A folded-cascode OTA with a PMOS input pair closes the core loop, and a kick start-up breaks the zero-current and resistor-only states. A binary-weighted PMOS trim mirror scales the core current by (115 + code)/140. Every unit of its diode, master and copy arrays keeps its gate on the trim line from power-up, and each bit is steered at the drain by NMOS switches, so a code step moves no gate. On the tester, a 6-step successive-approximation search compares a copy of the master current with a current forced on ITEST, through a continuous-time current comparator, and finds the code. The tester writes the code to TRIM and lowers SEARCH, which turns the copy array and the comparator off.
+A current-mode (Banba) bandgap core sums a PTAT current, the delta VBE of pnp_05v5 at 1:8 across res_high_po, and a CTAT current, VBE across res_high_po. A folded-cascode OTA with a PMOS input pair closes the core loop, and a kick start-up breaks the zero-current and resistor-only states. A binary-weighted PMOS trim mirror scales the core current by (115 + code)/140. Every unit of its diode, master and copy arrays keeps its gate on the trim line from power-up, and each bit is steered at the drain by NMOS switches, so a code step moves no gate. On the tester, a 6-step successive-approximation search compares a copy of the master current with a current forced on ITEST, through a continuous-time current comparator, and finds the code. The tester writes the code to TRIM and lowers SEARCH, which turns the copy array and the comparator off, as the tester procedure (doc/tester_procedure.md) lays out. A real-number SystemVerilog model of the macro (model/revtrim_model.sv), with its parameters fitted from block runs, runs the same trim logic for chip-level simulation and agrees with the transistors' trimmed current within 0.03% from 0 to 70 C.
 
 ```
           +-------------------------------+ icore   +-------------+ imaster  +----------+ vbn, vcn  +--------------+
@@ -20,8 +20,8 @@ A current-mode (Banba) bandgap core sums a PTAT current, the delta VBE of pnp_05
 
 The table gives each row's figure over every corner and mismatch sample that it is judged at, from three runs. The per-corner figures, the curves, the model and the logic are in the datasheet (doc/datasheet.md).
 
-- Extracted core: the whole `.ci/run` on a clean clone of 23 December (commit c463456), read from the spec tables of `signoff run signoff/revtrim.toml` and `signoff run signoff/bgr_core.toml`. bgr_core is its extracted layout (Magic, capacitance only) and every other block its schematic. Both configurations gave SIGNOFF PASS.
-- Schematic: `signoff sim` with `--schematic` of every bench of both configurations but the logic and the flow, which simulate no netlist, at tt, ss_cold and ff_hot, at the same circuit. The table shows each row at the corners at which the whole run judges it. signoff sim also ran the five samples of itest_pair_offset at ss_cold and ff_hot, where the whole run does not judge it: 3 sigma -1.40 to +0.92% at ss_cold, where the comparator runs at 0 C, and -0.20 to +0.19% at ff_hot.
+- Extracted core: the whole `.ci/run` on a clean clone of 23 December (commit d35a781), read from the spec tables of `signoff run signoff/revtrim.toml` and `signoff run signoff/bgr_core.toml`. bgr_core is its extracted layout (Magic, capacitance only) and every other block its schematic. bgr_core gave SIGNOFF PASS, and revtrim SIGNOFF OPEN with only itest_pair_offset_slow failing, which stands on signoff/pending.
+- Schematic: `signoff sim` with `--schematic` of every bench of both configurations but the logic and the flow, which simulate no netlist, at tt, ss_cold and ff_hot, at the same circuit, and the comparator bench once more for the row itest_pair_offset_slow, which was added after that run. The table shows each row at the corners at which the whole run judges it. signoff sim also ran the five samples of itest_pair_offset at ss_cold and ff_hot, where the whole run does not judge it: 3 sigma -1.40 to +0.92% at ss_cold, where the comparator runs at 0 C, and -0.20 to +0.19% at ff_hot.
 - Model: the real-number model's own figures, printed by the model bench of the whole run after its fit at each corner. The model searches at 27 C, so its trimmed current stands for function_typical and trim_accuracy (nominal, without mismatch).
 
 The DAC DNL rows are a model's figure in both netlist columns, computed from the unit currents of each mismatch sample of the bias_dac schematic. The table was generated by `doc/figures_table.py --summary` from the runs' spec tables.
@@ -64,6 +64,7 @@ The DAC DNL rows are a model's figure in both netlist columns, computed from the
 | cascode_regulator_phase_margin | 50 or more deg |  | 70.29 to 74.85 | 70.29 to 74.85 |
 | itest_regulator_phase_margin | 50 or more deg |  | 54.22 to 64.3 | 54.22 to 64.3 |
 | itest_pair_offset | -0.4 to 0.4 % |  | -0.2482 to 0.2221 | -0.2482 to 0.2221 |
+| itest_pair_offset_slow | -0.4 to 0.4 % |  | -0.5633 to 0.3611 | -0.5633 to 0.3611 |
 | trim_settle | 3 or less us |  | 0.7705 to 1.324 | 0.7705 to 1.324 |
 | core_phase_margin | 50 or more deg |  | 80.91 to 81.44 | 79.59 to 80.08 |
 | core_untrimmed | 0.8 to 1.2 uA |  | 0.8886 to 1.105 | 0.8886 to 1.105 |
@@ -71,11 +72,11 @@ The DAC DNL rows are a model's figure in both netlist columns, computed from the
 
 A row that is missed or not built yet stands in signoff/pending with its reason. itest_pair_offset_slow, the comparator's trip offset at ss and 27 C where the tester trims a slow part, misses its own limit of 0.4% (3 sigma), and stays there with its attempt. trim_accuracy, which the trip offset feeds, holds at every corner and sample.
 
-The untrimmed current's spread over mismatch, from `make mismatch` (schematic, seed 11, 30 samples a corner), is 1.13% a sigma at tt (0.956 to 1.001 uA), 1.19% at ss_cold (0.868 to 0.911 uA) and 1.04% at ff_hot (1.081 to 1.127 uA).
+The untrimmed current's spread over mismatch, from `make mismatch` at the circuit of the whole run (schematic, seed 11, 30 samples a corner), is 1.05% a sigma at tt (0.957 to 0.999 uA), 1.11% at ss_cold (0.869 to 0.908 uA) and 0.98% at ff_hot (1.082 to 1.126 uA).
 
 `make crossings` runs each block's shortest benches at the crossings of the specification's ranges: ss at 0 C and 1.62 V with nominal and with low passives, ff at 70 C and 1.62 V, and ff at 70 C and 1.98 V with high passives. Every row holds there; the figures are in doc/design_notes.md. The case of ff, 70 C and 1.62 V, where the ITEST pin once still charged at the first decision, is the own row function_ff_low_supply.
 
-The whole run took 117 CPU-minutes, 116 of them ngspice analysis and 85 s the OpenROAD flow, and 18 minutes on 8 cores. The longest run is startup at ff_hot (191 s). Earlier whole runs of the circuit took 87 and 130 CPU-minutes, so the analysis times move by about 1.5 times from run to run on this machine.
+The whole run took 96 CPU-minutes, 95 of them ngspice analysis and 67 s the OpenROAD flow, and 15 minutes on 8 cores. The longest run is startup at ff_hot (164 s). The run before it, of the same circuit, took 117 CPU-minutes and 18 minutes, and earlier whole runs took 87 and 130, so the analysis times move by up to 1.5 times from run to run on this machine.
 
 ![bgr_core layout](doc/bgr_core_layout.png)
 
