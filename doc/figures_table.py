@@ -117,12 +117,18 @@ def judged_corners(name, schematic, extracted):
     return [corner for corner in CORNERS if corner in source]
 
 
-def table(limits, schematic, extracted, model):
-    lines = ["| Row | Limit | Corner | Model | Schematic | Extracted core |", "|---|---|---|---|---|---|"]
+def row_names(limits, schematic, extracted):
+    """Rows in the whole run's order, then those only the schematic run has; each must have a limit."""
     names = list(extracted) + [name for name in schematic if name not in extracted]
     for name in names:
         if name not in limits:
             raise TableError(f"row {name} is in no configuration")
+    return names
+
+
+def table(limits, schematic, extracted, model):
+    lines = ["| Row | Limit | Corner | Model | Schematic | Extracted core |", "|---|---|---|---|---|---|"]
+    for name in row_names(limits, schematic, extracted):
         for corner in judged_corners(name, schematic, extracted):
             on_schematic = schematic.get(name, {}).get(corner, [])
             on_layout = extracted.get(name, {}).get(corner, [])
@@ -134,10 +140,7 @@ def table(limits, schematic, extracted, model):
 def summary(limits, schematic, extracted, model):
     """One line a row, each column the range over every corner and sample."""
     lines = ["| Row | Limit | Model | Schematic | Extracted core |", "|---|---|---|---|---|"]
-    names = list(extracted) + [name for name in schematic if name not in extracted]
-    for name in names:
-        if name not in limits:
-            raise TableError(f"row {name} is in no configuration")
+    for name in row_names(limits, schematic, extracted):
         corners = judged_corners(name, schematic, extracted)
         predicted = [model[corner][MODEL_FIGURES[name]] for corner in corners] if name in MODEL_FIGURES else []
         on_schematic = [value for corner in corners for value in schematic.get(name, {}).get(corner, [])]

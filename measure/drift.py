@@ -8,12 +8,11 @@ import re
 import sys
 from pathlib import Path
 
-from measure.spice_runs import COSIM, MeasureError, deck, expand, signoff_environment, simulate, with_local_cosim
+from measure.spice_runs import COSIM, NUMBER, MeasureError, deck, expand, signoff_environment, simulate, with_local_cosim
 
 TEMPERATURES = (0.0, 27.0, 70.0)
 SUPPLIES = (1.62, 1.80, 1.98)
 TARGET = 1.00
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def parse_code(text):

@@ -13,9 +13,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure.spice_runs import MeasureError
+from measure.spice_runs import NUMBER, MeasureError
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DERATE = {"early": 0.95, "late": 1.05}
 CORNERS = ("slow", "fast")
 STAGE = Path("sky130hd", "trim_logic", "base")

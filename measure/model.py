@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.spice_runs import MeasureError, deck, expand, signoff_environment, simulate
+from measure.spice_runs import NUMBER, MeasureError, deck, expand, signoff_environment, simulate
 
 FIT_TEMPERATURES = (0.0, 27.0, 70.0)
 CHECK_TEMPERATURES = tuple(float(t) for t in range(0, 71, 10))
@@ -26,7 +26,6 @@ TESTER_OHM = 100.0e6
 TESTER_UA = 1.0
 R1_UNITS = 2.0
 R2_UNITS = 30.0
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def numbers(line, count):

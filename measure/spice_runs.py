@@ -7,6 +7,7 @@ from pathlib import Path
 
 COSIM = "trim_cosim.vvp"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class MeasureError(Exception):

@@ -104,10 +104,15 @@ module revtrim_model #(
         return VG - (VG - VBE_REF) * ratio - ETA_LESS_ONE * thermal_voltage(celsius) * $ln(ratio);
     endfunction
 
-    function automatic real r_unit(input real celsius);
+    // temperature factor about 27 C
+    function automatic real drift(input real celsius, input real tc1, input real tc2);
         real delta;
         delta = celsius - 27.0;
-        return R_UNIT_OHM * (1.0 + R_TC1 * delta + R_TC2 * delta * delta);
+        return 1.0 + tc1 * delta + tc2 * delta * delta;
+    endfunction
+
+    function automatic real r_unit(input real celsius);
+        return R_UNIT_OHM * drift(celsius, R_TC1, R_TC2);
     endfunction
 
     function automatic real branch_ua(input real celsius);
@@ -116,31 +121,29 @@ module revtrim_model #(
     endfunction
 
     function automatic real core_gain(input real celsius);
-        real delta;
-        delta = celsius - 27.0;
-        return CORE_GAIN * (1.0 + CORE_TC1 * delta + CORE_TC2 * delta * delta);
+        return CORE_GAIN * drift(celsius, CORE_TC1, CORE_TC2);
     endfunction
 
     // trim mirror: diode current times the units steered to each output
     function automatic real unit_ratio(input real celsius);
-        real delta;
-        delta = celsius - 27.0;
-        return TURN_RATIO / DIODE_UNITS * (1.0 + RATIO_TC1 * delta + RATIO_TC2 * delta * delta);
+        return TURN_RATIO / DIODE_UNITS * drift(celsius, RATIO_TC1, RATIO_TC2);
+    endfunction
+
+    function automatic real weighted(input logic [5:0] bits, input real bit0, input real bit1, input real bit2,
+                                     input real bit3, input real bit4, input real bit5);
+        return bits[0] * bit0 + bits[1] * bit1 + bits[2] * bit2 + bits[3] * bit3 + bits[4] * bit4 + bits[5] * bit5;
     endfunction
 
     function automatic real master_units(input logic [5:0] bits);
-        return MASTER_FIXED + bits[0] * MASTER_BIT0 + bits[1] * MASTER_BIT1 + bits[2] * MASTER_BIT2
-               + bits[3] * MASTER_BIT3 + bits[4] * MASTER_BIT4 + bits[5] * MASTER_BIT5;
+        return MASTER_FIXED + weighted(bits, MASTER_BIT0, MASTER_BIT1, MASTER_BIT2, MASTER_BIT3, MASTER_BIT4, MASTER_BIT5);
     endfunction
 
     function automatic real copy_units(input logic [5:0] bits);
-        return COPY_FIXED + bits[0] * COPY_BIT0 + bits[1] * COPY_BIT1 + bits[2] * COPY_BIT2
-               + bits[3] * COPY_BIT3 + bits[4] * COPY_BIT4 + bits[5] * COPY_BIT5;
+        return COPY_FIXED + weighted(bits, COPY_BIT0, COPY_BIT1, COPY_BIT2, COPY_BIT3, COPY_BIT4, COPY_BIT5);
     endfunction
 
     function automatic real dac_units(input logic [5:0] bits);
-        return bits[0] * DAC_BIT0 + bits[1] * DAC_BIT1 + bits[2] * DAC_BIT2
-               + bits[3] * DAC_BIT3 + bits[4] * DAC_BIT4 + bits[5] * DAC_BIT5;
+        return weighted(bits, DAC_BIT0, DAC_BIT1, DAC_BIT2, DAC_BIT3, DAC_BIT4, DAC_BIT5);
     endfunction
 
     // comparator: cmp is 1 while the copy is below what reaches the pin
