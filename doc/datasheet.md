@@ -30,7 +30,7 @@ revtrim is a bias hard macro for a multichannel SiPM readout chip on SKY130 (sky
 
 ## Function
 
-The master current is (115 + code)/140 of the untrimmed current, which is the master current at the unity code 25. Code 0 gives about 0.82 and code 63 about 1.27 of it, so every untrimmed current from 0.80 to 1.20 uA reaches 1.00 uA. Each DAC sinks its code times a tenth of the master current. While SEARCH is high the trim mirror follows the search, and a copy of the master array, seven eighths of a unit lighter, is compared with the current that reaches ITEST. Half a unit of that offset makes the search end on the nearest code, and the rest makes up for the current that the tester's 100 MOhm takes at the pin. While SEARCH is low the mirror takes TRIM, and the copy array and the comparator draw no current.
+The master current is (115 + code)/140 of the untrimmed current, which is the master current at the unity code 25. Code 0 gives about 0.82 and code 63 about 1.27 of it (trim_sweep of the whole run below, extracted core), so every untrimmed current from 0.80 to 1.20 uA reaches 1.00 uA. Each DAC sinks its code times a tenth of the master current. While SEARCH is high the trim mirror follows the search, and a copy of the master array, seven eighths of a unit lighter, is compared with the current that reaches ITEST. Half a unit of that offset makes the search end on the nearest code, and the rest makes up for the current that the tester's 100 MOhm takes at the pin. While SEARCH is low the mirror takes TRIM, and the copy array and the comparator draw no current.
 
 ## Figures
 
