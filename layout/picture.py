@@ -1,12 +1,13 @@
-# generates doc/bgr_core_layout.png from build/gds/bgr_core.gds (make layout-png)
+# generates doc/CELL_layout.png from build/gds/CELL.gds (make layout-png)
 import os
 import sys
 
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build/gds/bgr_core.gds")
-PNG = os.path.join(ROOT, sys.argv[1] if len(sys.argv) > 1 else "doc/bgr_core_layout.png")
+CELL = sys.argv[1] if len(sys.argv) > 1 else "bgr_core"
+GDS = os.path.join(ROOT, f"build/gds/{CELL}.gds")
+PNG = os.path.join(ROOT, sys.argv[2] if len(sys.argv) > 2 else f"doc/{CELL}_layout.png")
 HEIGHT = 900
 
 COLOURS = [
