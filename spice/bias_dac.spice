@@ -82,17 +82,6 @@ xu5_28 iout gate5 vbn VSS bias_dac_unit
 xu5_29 iout gate5 vbn VSS bias_dac_unit
 xu5_30 iout gate5 vbn VSS bias_dac_unit
 xu5_31 iout gate5 vbn VSS bias_dac_unit
-
-* wire loads
-cvbn vbn VSS 40f
-cvcn vcn VSS 10f
-ciout iout VSS 30f
-cgate0 gate0 VSS 2f
-cgate1 gate1 VSS 2f
-cgate2 gate2 VSS 3f
-cgate3 gate3 VSS 4f
-cgate4 gate4 VSS 6f
-cgate5 gate5 VSS 10f
 .ends
 
 .subckt bias_dac_unit drain gate vbn VSS
@@ -104,11 +93,11 @@ xmc drain gate source VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd
 
 .subckt bias_dac_switch VDD VSS vcn d gate
 * complement, minimum size
-xmip bar d VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmin bar d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmip bar d VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.5502 as=0.5502 pd=2.99 ps=2.99
+xmin bar d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2751 as=0.2751 pd=2.15 ps=2.15
 * pass gate, long to cut leakage
-xmtn vcn d gate VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtp vcn bar gate VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtn vcn d gate VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.2016 as=0.2016 pd=1.8 ps=1.8
+xmtp vcn bar gate VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.2016 as=0.2016 pd=1.8 ps=1.8
 * holds the cascodes off
-xmoff gate bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmoff gate bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.2016 as=0.2016 pd=1.8 ps=1.8
 .ends
