@@ -10,6 +10,7 @@ xbt2 CODE2 0 0 vio vio TRIM2 sky130_fd_sc_hd__buf_2
 xbt1 CODE1 0 0 vio vio TRIM1 sky130_fd_sc_hd__buf_2
 xbt0 CODE0 0 0 vio vio TRIM0 sky130_fd_sc_hd__buf_2
 
+.csparam search_off_s = {search_off}
 .control
 save v(vdd) v(ITEST) v(DONE) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
 + @m.xdut.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id] @m.xmcc.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -41,5 +42,11 @@ let iout_cc_ua = iout_cc_a * 1e6
 let dac_check_error_pct = (iout_cc_ua - 1) * 100
 print trim_error_pct imaster_ua code done_after_search_us v_itest_search_v itest_loss_pct v_itest_low_peak_v
 print iout_cc_ua dac_check_error_pct
+
+* master after SEARCH falls, last time outside 0.1% of its read value
+let outside = (abs(imaster - imaster_a) gt 1m * imaster_a) * (time ge search_off_s)
+let late = vecmax(outside * time) - search_off_s
+let search_fall_settle_us = (late gt 0) * late * 1e6
+print search_fall_settle_us
 rusage time
 .endc

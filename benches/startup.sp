@@ -69,6 +69,8 @@ set slow = 0
 set zero = 0
 set fast_code0 = 0
 set fast_code63 = 0
+set overshoot = 0
+set peak = 0
 
 * input offset of 5.1 mV on one device: 4 sigma of a 12 by 12 um pair at 10.9 mV um, and about
 * 8 sigma of the present 576 um2 pair
@@ -124,6 +126,12 @@ foreach code 0 63
     if ratio < $lowest
       set lowest = $&ratio
     end
+    let over = 100*(vecmax(im)/final - 1)
+    if over > $overshoot
+      set overshoot = $&over
+      let top = vecmax(im)*1e6
+      set peak = $&top
+    end
     if late > $fast
       set fast = $&late
     end
@@ -159,6 +167,12 @@ foreach code 0 63
     if ratio < $lowest
       set lowest = $&ratio
     end
+    let over = 100*(vecmax(im)/final - 1)
+    if over > $overshoot
+      set overshoot = $&over
+      let top = vecmax(im)*1e6
+      set peak = $&top
+    end
     if late > $slow
       set slow = $&late
     end
@@ -185,6 +199,12 @@ foreach code 0 63
       if ratio < $lowest
         set lowest = $&ratio
       end
+      let over = 100*(vecmax(im)/final - 1)
+      if over > $overshoot
+        set overshoot = $&over
+        let top = vecmax(im)*1e6
+        set peak = $&top
+      end
       if late > $zero
         set zero = $&late
       end
@@ -199,5 +219,7 @@ echo "startup_code63_us = $fast_code63"
 echo "startup_slow_us = $slow"
 echo "startup_zero_us = $zero"
 echo "settled_ratio = $lowest"
+echo "overshoot_pct = $overshoot"
+echo "overshoot_peak_ua = $peak"
 .endc
 .end

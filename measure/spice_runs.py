@@ -36,6 +36,9 @@ def expand(path, root, parents=()):
 
 
 def deck(title, header, netlist, kit_cells, body, extra=""):
+    """The deck of a command bench, with its device probes mapped onto the extracted cells of the netlist."""
+    from measure.probes import map_probes
+    body = map_probes(body, Path(netlist).read_text(), Path.cwd())
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{kit_cells}"', body, extra, ".end", ""])
 
 
