@@ -42,17 +42,19 @@ check: setup rtl layout test
 	$(PY) measure/run_times.py build/signoff/revtrim || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-# bgr_core layout, drawn with klayout.db
+# drawn blocks, each a klayout.db script
 PYTHON_EXE ?= $(PY)
-LAYOUT_SOURCES := layout/bgr_core.py spice/bgr_core.spice spice/ota.spice spice/startup.spice
+LAYOUT_CELLS := bgr_core trim_mirror comparator bias_dac dac_bias
 
-layout: setup build/gds/bgr_core.gds
+layout: setup $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-build/gds/bgr_core.gds: $(LAYOUT_SOURCES)
-	$(PYTHON_EXE) layout/bgr_core.py
+build/gds/bgr_core.gds: spice/ota.spice spice/startup.spice
+
+build/gds/%.gds: layout/%.py layout/draw.py spice/%.spice
+	$(PYTHON_EXE) layout/$*.py
 
 layout-png: layout
-	$(PYTHON_EXE) layout/picture.py
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/picture.py $$cell || exit 1; done
 
 # untrimmed master current over mismatch, on a draw of samples that CI does not use
 MISMATCH_SEED ?= 11

@@ -56,7 +56,6 @@ xpi enableb enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xni enableb enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnout out enable d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage at 70 C
 xndump dump enableb d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-c1 d vss 5f $ wire
 .ends
 
 * copy bit steering, to the output only while searching
@@ -69,7 +68,6 @@ xpi enable enableb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xni enable enableb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnout out enable d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndump dump enableb d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-c1 d vss 5f $ wire
 .ends
 
 .subckt trim_mirror VDD VSS icore vtrim vreg imaster icopy sense search c5 c4 c3 c2 c1 c0
@@ -212,21 +210,4 @@ xsc5 dc5 icopy dump c5 search VDD VSS trim_steer_copy
 xs4 ss vtrim VDD trim_unit_x4
 xks sense vcp ss VDD sky130_fd_pr__pfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* wires
-cw_ref ref VSS 30f
-cw_vcp vcp VSS 50f
-cw_sd sd VSS 20f
-cw_sm sm VSS 20f
-cw_sc sc VSS 20f
-cw_se se VSS 5f
-cw_dc dc VSS 10f
-cw_dump dump VSS 40f
-cw_pdg pdg VSS 5f
-cw_hold hold VSS 5f
-cw_hn hn VSS 3f
-cw_hb hb VSS 3f
-cw_vtrim vtrim VSS 400f
-cw_imaster imaster VSS 60f
-cw_icopy icopy VSS 60f
-cw_icore icore VSS 20f
 .ends
