@@ -60,6 +60,19 @@ meas tran c198 find v(cmp) at=198u
 let sign_errors = (c58 lt half) + (c98 gt half) + (c138 gt half) + (c158 lt half) + (c178 gt half) + (c198 lt half)
 let sign_checks = 6
 
+* cmp must hold still once a step of 10 nA or more has resolved, from 5 us after
+* the step to the next one; the 2.8 nA steps lie inside the trip's mismatch spread
+let cmp_chatter = 0
+compose starts values 20e-6 85e-6 125e-6 145e-6 165e-6 185e-6
+compose stops values 60e-6 100e-6 140e-6 160e-6 180e-6 200e-6
+let window = 0
+while window < 6
+  let inside = (time ge starts[window]) * (time le stops[window])
+  let span = vecmax(v(cmp) * inside) - vecmin(v(cmp) * inside + vsup * (1 - inside))
+  let cmp_chatter = cmp_chatter + (span gt half)
+  let window = window + 1
+end
+
 meas tran v_itest_v avg v(itest) from=150u to=158u
 meas tran isearch avg i(vdd) from=150u to=158u
 let supply_search_ua = -isearch * 1e6
@@ -76,6 +89,7 @@ echo "delay_fall_us = $&delay_fall_us"
 echo "delay_rise_us = $&delay_rise_us"
 echo "sign_errors = $&sign_errors"
 echo "sign_checks = $&sign_checks"
+echo "cmp_chatter = $&cmp_chatter"
 echo "v_itest_v = $&v_itest_v"
 echo "v_itest_off_peak_v = $&v_itest_off_peak_v"
 echo "supply_search_ua = $&supply_search_ua"

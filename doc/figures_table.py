@@ -2,7 +2,7 @@
 
 This script generated the table of figures in doc/datasheet.md and, with --summary, the results
 table of README.md. It reads values.csv of a run on
-the schematic and of a run on the extracted core, the model bench's own figures from the latter's
+the schematic and of a run on the extracted blocks, the model bench's own figures from the latter's
 model/CORNER/command.log, and the limits from the configurations, and prints the table in markdown.
 """
 
@@ -15,7 +15,7 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-CONFIGURATIONS = ("signoff/revtrim.limits.toml", "signoff/revtrim.toml", "signoff/bgr_core.limits.toml", "signoff/bgr_core.toml")
+CONFIGURATIONS = "signoff/*.toml"
 
 # rows that the model bench predicts, with the model figure that stands for each; the model searches at 27 C,
 # so it stands for the rows trimmed at 27 C
@@ -52,10 +52,10 @@ def limit_text(spec):
 
 def read_limits(root):
     limits = {}
-    for name in CONFIGURATIONS:
-        path = Path(root, name)
-        if not path.is_file():
-            raise TableError(f"no configuration {path}")
+    paths = sorted(Path(root).glob(CONFIGURATIONS))
+    if not paths:
+        raise TableError(f"no configuration {Path(root, CONFIGURATIONS)}")
+    for path in paths:
         for spec in tomllib.loads(path.read_text()).get("spec", []):
             limits[spec["name"]] = limit_text(spec)
     return limits
@@ -127,7 +127,7 @@ def row_names(limits, schematic, extracted):
 
 
 def table(limits, schematic, extracted, model):
-    lines = ["| Row | Limit | Corner | Model | Schematic | Extracted core |", "|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Corner | Model | Schematic | Extracted |", "|---|---|---|---|---|---|"]
     for name in row_names(limits, schematic, extracted):
         for corner in judged_corners(name, schematic, extracted):
             on_schematic = schematic.get(name, {}).get(corner, [])
@@ -139,7 +139,7 @@ def table(limits, schematic, extracted, model):
 
 def summary(limits, schematic, extracted, model):
     """One line a row, each column the range over every corner and sample."""
-    lines = ["| Row | Limit | Model | Schematic | Extracted core |", "|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Model | Schematic | Extracted |", "|---|---|---|---|---|"]
     for name in row_names(limits, schematic, extracted):
         corners = judged_corners(name, schematic, extracted)
         predicted = [model[corner][MODEL_FIGURES[name]] for corner in corners] if name in MODEL_FIGURES else []
@@ -152,9 +152,9 @@ def summary(limits, schematic, extracted, model):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--schematic", required=True, nargs="+", help="spec folders of the runs on the schematic, a later one's rows replacing an earlier one's")
-    parser.add_argument("--extracted", required=True, help="spec folder of the run on the extracted core")
-    parser.add_argument("--core-schematic", help="spec folder of the bgr_core run on its schematic")
-    parser.add_argument("--core-extracted", help="spec folder of the bgr_core run on its layout")
+    parser.add_argument("--extracted", required=True, help="spec folder of the run on the extracted blocks")
+    parser.add_argument("--block-schematic", nargs="*", default=[], help="spec folders of the drawn blocks' own runs on their schematics")
+    parser.add_argument("--block-extracted", nargs="*", default=[], help="spec folders of the drawn blocks' own runs on their layouts")
     parser.add_argument("--summary", action="store_true", help="one line a row, over every corner")
     args = parser.parse_args(argv)
     try:
@@ -163,9 +163,9 @@ def main(argv=None):
         for folder in args.schematic:
             schematic.update(read_values(Path(folder, "values.csv")))
         extracted = read_values(Path(args.extracted, "values.csv"))
-        for option, rows in ((args.core_schematic, schematic), (args.core_extracted, extracted)):
-            if option:
-                rows.update(read_values(Path(option, "values.csv")))
+        for folders, rows in ((args.block_schematic, schematic), (args.block_extracted, extracted)):
+            for folder in folders:
+                rows.update(read_values(Path(folder, "values.csv")))
         model = read_model(Path(args.extracted, "model"))
         print((summary if args.summary else table)(limits, schematic, extracted, model))
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:

@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from draw import (LAYERS, ROOT, TRACK_PITCH, Sheet, assign_tracks, draw_channel, flatten, mim, mosfet,
+from draw import (LAYERS, ROOT, TRACK_PITCH, Sheet, draw_channel, flatten, guarded_tracks, mim, mosfet,
                   read_subckts, resistor, s, take, well_tap, write)
 
 SCHEMATIC = ["spice/comparator.spice"]
@@ -39,6 +39,11 @@ RES_PITCH = 1.0
 
 SPINE_PITCH = 1.2
 GAP = 3.0
+
+# The comparison node and the regulated cascode's nodes move by millivolts, and a few fF
+# from the gain stage or cmp kicked the node across its trip, so cmp oscillated at a 10 nA
+# overdrive. Their tracks keep an empty track on each side and their spines keep clear.
+QUIET = {"icopy", "vc", "vc_gate", "k3"}
 
 
 def finger_entries(devices, row):
@@ -238,11 +243,13 @@ def main():
     slots = [x for x in slots if not any(a <= x <= b for a, b in keep_out)]
     spines = {}
     for net in sorted((n for n in seen if len(seen[n]) > 1 or n in PORTS),
-                      key=lambda n: -sum(len(v) for v in seen[n].values())):
+                      key=lambda n: (n not in QUIET, -sum(len(v) for v in seen[n].values()))):
         want = statistics.median(x for xs in seen[net].values() for x in xs)
         spines[net] = min(slots, key=lambda x: abs(x - want))
         slots.remove(spines[net])
-    plans = [assign_tracks(placed(members), spines) for members in channels]
+        if net in QUIET:
+            slots = [x for x in slots if abs(x - spines[net]) > 2.5 * SPINE_PITCH]
+    plans = [guarded_tracks(placed(members), spines, QUIET) for members in channels]
 
     def depth(index):
         return 1.2 + plans[index][1] * TRACK_PITCH

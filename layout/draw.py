@@ -236,6 +236,36 @@ def draw_channel(sheet, terminals, spines, tracks, y_base, direction, reach):
         sheet.box("met2", min(xs) - 0.16, yt - WIRE / 2, max(xs) + 0.16, yt + WIRE / 2)
 
 
+def guarded_tracks(terminals, spines, quiet):
+    # as assign_tracks, but a quiet net keeps the tracks on either side empty
+    nets = {}
+    for net, x, y, _ in terminals:
+        nets.setdefault(net, []).append(x)
+    spans = []
+    for net, xs in nets.items():
+        if net in spines:
+            xs = xs + [spines[net]]
+        if len(xs) > 1:
+            spans.append((min(xs) - 1.0, max(xs) + 1.0, net))
+    spans.sort(key=lambda span: (span[2] not in quiet, span[0]))
+    used, tracks = [], {}
+
+    def free(k, x0, x1):
+        return k < 0 or k >= len(used) or all(b < x0 or a > x1 for a, b in used[k])
+
+    for x0, x1, net in spans:
+        k = 0
+        while not (free(k, x0, x1) and (net not in quiet or (free(k - 1, x0, x1) and free(k + 1, x0, x1)))):
+            k += 1
+        need = k + (2 if net in quiet else 1)
+        used += [[] for _ in range(need - len(used))]
+        for j in ([k - 1, k, k + 1] if net in quiet else [k]):
+            if j >= 0:
+                used[j].append((x0, x1))
+        tracks[net] = k
+    return tracks, len(used)
+
+
 def write(layout, path):
     os.makedirs(os.path.dirname(path), exist_ok=True)
     layout.write(path)

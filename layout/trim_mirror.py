@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from draw import (LAYERS, ROOT, TRACK_PITCH, Sheet, draw_channel, flatten, mim, mosfet,
+from draw import (LAYERS, ROOT, TRACK_PITCH, Sheet, draw_channel, flatten, guarded_tracks, mim, mosfet,
                   read_subckts, resistor, s, take, well_tap, write)
 
 SCHEMATIC = ["spice/trim_mirror.spice"]
@@ -336,36 +336,6 @@ def centroid(grid, nets):
 
 # other devices
 
-def guarded_tracks(terminals, spines):
-    # as draw.assign_tracks, but a quiet net keeps the tracks on either side empty
-    nets = {}
-    for net, x, y, _ in terminals:
-        nets.setdefault(net, []).append(x)
-    spans = []
-    for net, xs in nets.items():
-        if net in spines:
-            xs = xs + [spines[net]]
-        if len(xs) > 1:
-            spans.append((min(xs) - 1.0, max(xs) + 1.0, net))
-    spans.sort(key=lambda span: (span[2] not in QUIET, span[0]))
-    used, tracks = [], {}
-
-    def free(k, x0, x1):
-        return k < 0 or k >= len(used) or all(b < x0 or a > x1 for a, b in used[k])
-
-    for x0, x1, net in spans:
-        k = 0
-        while not (free(k, x0, x1) and (net not in QUIET or (free(k - 1, x0, x1) and free(k + 1, x0, x1)))):
-            k += 1
-        need = k + (2 if net in QUIET else 1)
-        used += [[] for _ in range(need - len(used))]
-        for j in ([k - 1, k, k + 1] if net in QUIET else [k]):
-            if j >= 0:
-                used[j].append((x0, x1))
-        tracks[net] = k
-    return tracks, len(used)
-
-
 def mos_rows(devices):
     for group, row in MOS_ROWS:
         for entry in row:
@@ -512,7 +482,7 @@ def main():
         slots.remove(spines[net])
         if net in QUIET:
             slots = [x for x in slots if abs(x - spines[net]) > 2.5 * SPINE_PITCH]
-    plans = [guarded_tracks(placed(members), spines) for members, _ in channels]
+    plans = [guarded_tracks(placed(members), spines, QUIET) for members, _ in channels]
 
     def depth(index):
         return 1.2 + plans[index][1] * TRACK_PITCH
