@@ -127,31 +127,37 @@ def row_names(limits, schematic, extracted):
 
 
 def table(limits, schematic, extracted, model):
-    lines = ["| Row | Limit | Corner | Model | Schematic | Extracted |", "|---|---|---|---|---|---|"]
+    """One line a row and corner; the schematic column only where a schematic run is given."""
+    columns = ["Row", "Limit", "Corner", "Model"] + (["Schematic"] if schematic else []) + ["Extracted"]
+    lines = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
     for name in row_names(limits, schematic, extracted):
         for corner in judged_corners(name, schematic, extracted):
-            on_schematic = schematic.get(name, {}).get(corner, [])
-            on_layout = extracted.get(name, {}).get(corner, [])
-            predicted = shown([model[corner][MODEL_FIGURES[name]]]) if name in MODEL_FIGURES else ""
-            lines.append(f"| {name} | {limits[name]} | {corner} | {predicted} | {shown(on_schematic)} | {shown(on_layout)} |")
+            cells = [name, limits[name], corner, shown([model[corner][MODEL_FIGURES[name]]]) if name in MODEL_FIGURES else ""]
+            if schematic:
+                cells.append(shown(schematic.get(name, {}).get(corner, [])))
+            cells.append(shown(extracted.get(name, {}).get(corner, [])))
+            lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
 def summary(limits, schematic, extracted, model):
     """One line a row, each column the range over every corner and sample."""
-    lines = ["| Row | Limit | Model | Schematic | Extracted |", "|---|---|---|---|---|"]
+    columns = ["Row", "Limit", "Model"] + (["Schematic"] if schematic else []) + ["Extracted"]
+    lines = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
     for name in row_names(limits, schematic, extracted):
         corners = judged_corners(name, schematic, extracted)
         predicted = [model[corner][MODEL_FIGURES[name]] for corner in corners] if name in MODEL_FIGURES else []
-        on_schematic = [value for corner in corners for value in schematic.get(name, {}).get(corner, [])]
-        on_layout = [value for corner in corners for value in extracted.get(name, {}).get(corner, [])]
-        lines.append(f"| {name} | {limits[name]} | {shown(predicted)} | {shown(on_schematic)} | {shown(on_layout)} |")
+        cells = [name, limits[name], shown(predicted)]
+        if schematic:
+            cells.append(shown([value for corner in corners for value in schematic.get(name, {}).get(corner, [])]))
+        cells.append(shown([value for corner in corners for value in extracted.get(name, {}).get(corner, [])]))
+        lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--schematic", required=True, nargs="+", help="spec folders of the runs on the schematic, a later one's rows replacing an earlier one's")
+    parser.add_argument("--schematic", nargs="*", default=[], help="spec folders of the runs on the schematic, a later one's rows replacing an earlier one's")
     parser.add_argument("--extracted", required=True, help="spec folder of the run on the extracted blocks")
     parser.add_argument("--block-schematic", nargs="*", default=[], help="spec folders of the drawn blocks' own runs on their schematics")
     parser.add_argument("--block-extracted", nargs="*", default=[], help="spec folders of the drawn blocks' own runs on their layouts")

@@ -60,3 +60,13 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     with pytest.raises(figures_table.TableError, match="no configuration"):
         figures_table.table(figures_table.read_limits(ROOT), {}, figures_table.read_values(tmp_path / "values.csv"),
                             figures_table.read_model(CASES / "extracted" / "model"))
+
+
+def test_no_schematic_run_drops_its_column():
+    limits = figures_table.read_limits(ROOT)
+    text = figures_table.table(limits, {}, figures_table.read_values(CASES / "extracted" / "values.csv"),
+                               figures_table.read_model(CASES / "extracted" / "model"))
+    header, *rows = text.splitlines()
+    assert cells(header) == ["Row", "Limit", "Corner", "Model", "Extracted"]
+    typical = next(cells(line) for line in rows[1:] if cells(line)[:3] == ["function_typical", "-1.5 to 1.5 %", "tt"])
+    assert typical[3:] == ["-0.046", "-0.05"]
