@@ -13,10 +13,14 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.probes import map_probes
+from measure.spice_runs import MeasureError as RunError
+
 DACS = ("cc", "ota", "fb")
 BITS = 6
 CODES = 2 ** BITS
-UNIT_MODEL = "msky130_fd_pr__nfet_01v8"
+# each unit read at its cascode, whose gate is its bit line, so that a drawn DAC's units are found
+UNIT_MODEL = "msky130_fd_pr__nfet_01v8_lvt"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -82,7 +86,7 @@ def deck_text(header, netlist, root, pdk_root, vdd):
     for dac in DACS:
         for bit, index in unit_names():
             name = f"unit_{dac}_{bit}_{index}"
-            lines.append(f"let {name} = @m.xdac_{dac}.xu{bit}_{index}.xmn.{UNIT_MODEL}[id]")
+            lines.append(f"let {name} = @m.xdac_{dac}.xu{bit}_{index}.xmc.{UNIT_MODEL}[id]")
             lines.append(f"print {name}")
     lines += ["rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -135,12 +139,13 @@ def main():
         folder = os.environ["SIGNOFF_DIR"]
         deck = deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.getcwd(),
                          os.environ["PDK_ROOT"], float(os.environ["SIGNOFF_VDD"]))
+        deck = map_probes(deck, Path(os.environ["SIGNOFF_NETLIST"]).read_text(), Path.cwd())
         text = simulate(folder, deck)
         values = figures(parse_units(text))
     except KeyError as missing:
         print(f"dac_linearity: {missing} is not set", file=sys.stderr)
         return 2
-    except (MeasureError, ValueError, OSError) as error:
+    except (MeasureError, RunError, ValueError, OSError) as error:
         print(f"dac_linearity: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

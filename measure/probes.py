@@ -88,9 +88,17 @@ def schematic_device(cells, cell, path):
     raise MeasureError(f"empty probe path in {cell}")
 
 
-def extracted_devices(subckt, nodes, model, length):
-    """Names and widths of the extracted devices with the schematic device's terminals, drain and source either way."""
+def extracted_devices(subckt, nodes, model, length, known=None):
+    """Names and widths of the extracted devices with the schematic device's terminals, drain and source either way.
+
+    A net outside known (an inner net of a repeated cell, which the extraction names by position)
+    matches any net of the extracted device.
+    """
     drain, gate, source, body = nodes
+
+    def same(extracted, schematic):
+        return extracted == schematic or (known is not None and schematic not in known)
+
     found = []
     for words in subckt["lines"]:
         if not words[0].lower().startswith("x"):
@@ -98,12 +106,18 @@ def extracted_devices(subckt, nodes, model, length):
         name, terminals, kind, params = instance(words)
         if kind != model or len(terminals) != 4 or abs(value(params.get("l", "0")) - length) > 1e-3:
             continue
-        if terminals[1] == gate and terminals[3] == body and sorted((terminals[0], terminals[2])) == sorted((drain, source)):
+        ends = [(terminals[0], terminals[2]), (terminals[2], terminals[0])]
+        if same(terminals[1], gate) and same(terminals[3], body) and any(
+                same(a, drain) and same(b, source) for a, b in ends):
             found.append((name, value(params.get("w", "0"))))
     return found
 
 
-def resolve(path, model, top, cells, schematics):
+def nets(subckt):
+    return {n for words in subckt["lines"] if words[0].lower().startswith("x") for n in instance(words)[1]} | set(subckt["ports"])
+
+
+def resolve(path, model, top, cells, schematics, used=None):
     """Extracted probe paths for one schematic probe path, or [path] where no extracted cell lies on it."""
     parts = path.lower().split(".")
     scope, walked = top, []
@@ -123,6 +137,21 @@ def resolve(path, model, top, cells, schematics):
             if device_model != model.lower():
                 raise MeasureError(f"probe {path} names {model}, the schematic has {device_model}")
             fingers = extracted_devices(cells[kind], nodes, device_model, length)
+            if not fingers and used is not None:
+                # an inner net named by position: the next device of the same terminals that no
+                # earlier probe took, so that the probes of a repeated cell each get their own
+                known = nets(cells[kind])
+                if sum(n in known for n in nodes) < 2:
+                    raise MeasureError(f"{rest} of {kind} has too few named terminals to be found")
+                signature = (".".join(walked), device_model, tuple(n if n in known else "*" for n in nodes), length)
+                free = [(n, w) for n, w in extracted_devices(cells[kind], nodes, device_model, length, known)
+                        if n not in used.setdefault(signature, {}).values() and abs(w - width) <= 0.01 * width]
+                if path in used[signature]:
+                    fingers = [f for f in extracted_devices(cells[kind], nodes, device_model, length, known)
+                               if f[0] == used[signature][path]]
+                elif free:
+                    used[signature][path] = free[0][0]
+                    fingers = [free[0]]
             total = sum(w for _, w in fingers)
             if not fingers or abs(total - width) > 0.01 * width:
                 raise MeasureError(f"{rest} of {kind} ({width} um wide) matches extracted devices of {total} um in all")
@@ -161,13 +190,15 @@ def map_probes(body, netlist_text, root):
         for key, cell in subcircuits(read_schematic(Path(root, "spice", f"{name}.spice"))).items():
             schematics.setdefault(key, cell)
 
+    used = {}
+
     def replace_line(line):
         probes = list(PROBE.finditer(line))
         if not probes:
             return line
         mapped = []
         for probe in probes:
-            paths = resolve(probe[1], probe[2], top, cells, schematics)
+            paths = resolve(probe[1], probe[2], top, cells, schematics, used)
             mapped.append((probe, [f"@m.{p}.m{probe[2]}[{probe[3]}]" for p in paths]))
         if all(len(paths) == 1 for _, paths in mapped):
             for probe, paths in reversed(mapped):

@@ -69,3 +69,18 @@ def test_runner_fails_on_a_missing_bench(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert probed.main(["no_such_bench"]) == 1
+
+
+def test_positional_inner_nets_give_each_probe_its_own_device():
+    body = (CASES / "bench_positional.sp").read_text()
+    lines = map_probes(body, (CASES / "cells_positional.spice").read_text(), CASES).split("\n")
+    found = {line.split()[1]: line.split("=", 1)[1].strip() for line in lines if line.startswith("let")}
+    assert found == {"a": "@m.xr1.x1.msky130_fd_pr__nfet_01v8[id]", "b": "@m.xr1.x3.msky130_fd_pr__nfet_01v8[id]",
+                     "c": "@m.xr2.x1.msky130_fd_pr__nfet_01v8[id]", "d": "@m.xr1.x1.msky130_fd_pr__nfet_01v8[id]"}
+
+
+def test_positional_devices_run_out():
+    body = (CASES / "bench_positional.sp").read_text().replace("xr2.xu0", "xr1.xu1").replace(
+        "let d = @m.xr1.xu0", "let d = @m.xr1.xu2")
+    with pytest.raises(MeasureError):
+        map_probes(body, (CASES / "cells_positional.spice").read_text(), CASES)
