@@ -5,8 +5,8 @@ import sys
 
 import klayout.db as db
 
-from draw import (LAYERS, PDK, ROOT, TRACK_PITCH, Sheet, assign_tracks, draw_channel, flatten, mim,
-                  mosfet, read_subckts, resistor, s, take, well_tap, write)
+from draw import (PDK, ROOT, TRACK_PITCH, Sheet, assign_tracks, draw_channel, flatten, mim, mosfet,
+                  port_spines, read_subckts, report, resistor, s, take, well_tap, write)
 
 PNP_GDS = os.path.join(PDK, "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp",
                        "sky130_fd_pr__pnp_05v5_W3p40L3p40.gds")
@@ -272,18 +272,8 @@ def main():
         draw_channel(top, placed(members), spines, plans[index][0], base, direction, reach)
 
     # spines, ports to the top edge
-    label = layout.layer(*LAYERS["met3_label"])
-    for net, x in spines.items():
-        low, high = min(reach[net]), max(reach[net])
-        if net in PORTS:
-            high = y
-            top.cell.shapes(label).insert(db.DText(net, db.DTrans(x, high - 0.3)))
-        top.box("met3", x - 0.2, low - 0.2, x + 0.2, high)
-
-    box = top.cell.dbbox()
-    print(f"bgr_core {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2, "
-          f"{len(spines)} spines")
-    print("  " + ", ".join(f"{group} {area:.0f} um2" for group, area in areas.items()))
+    port_spines(top, spines, reach, PORTS, y)
+    report("bgr_core", top, spines, areas)
     write(layout, OUT)
 
 

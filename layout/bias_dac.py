@@ -4,8 +4,8 @@ import sys
 
 import klayout.db as db
 
-from draw import (LAYERS, ROOT, TRACK_PITCH, Sheet, assign_tracks, draw_channel, flatten, mosfet,
-                  read_subckts, s, take, well_tap, write)
+from draw import (ROOT, TRACK_PITCH, Sheet, assign_tracks, draw_channel, flatten, mosfet, port_spines,
+                  read_subckts, report, s, take, well_tap, write)
 
 SCHEMATIC = ["spice/bias_dac.spice"]
 OUT = os.path.join(ROOT, "build/gds/bias_dac.gds")
@@ -251,17 +251,8 @@ def main():
         top.cell.insert(db.DCellInstArray(sheet.cell.cell_index(), db.DTrans(sheet.x, sheet.y)))
 
     # spines, ports to the top edge
-    label = layout.layer(*LAYERS["met3_label"])
-    for net, x in spines.items():
-        low, high = min(reach[net]), max(reach[net])
-        if net in PORTS:
-            high = y
-            top.cell.shapes(label).insert(db.DText(net, db.DTrans(x, high - 0.3)))
-        top.box("met3", x - 0.2, low - 0.2, x + 0.2, high)
-
-    box = top.cell.dbbox()
-    print(f"bias_dac {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2, "
-          f"{len(spines)} spines")
+    port_spines(top, spines, reach, PORTS, y)
+    report("bias_dac", top, spines)
     write(layout, OUT)
 
 

@@ -4,8 +4,8 @@ import sys
 
 import klayout.db as db
 
-from draw import (LAYERS, ROOT, TRACK_PITCH, Sheet, draw_channel, flatten, guarded_tracks, mim, mosfet,
-                  read_subckts, resistor, s, take, well_tap, write)
+from draw import (ROOT, TRACK_PITCH, Sheet, draw_channel, flatten, guarded_tracks, mim, mosfet, port_spines,
+                  read_subckts, report, resistor, s, take, well_tap, write)
 
 SCHEMATIC = ["spice/comparator.spice"]
 OUT = os.path.join(ROOT, "build/gds/comparator.gds")
@@ -285,18 +285,8 @@ def main():
         draw_channel(top, placed(members), spines, plans[index][0], base, 1, reach)
 
     # spines, ports to the top edge
-    label = layout.layer(*LAYERS["met3_label"])
-    for net, x in spines.items():
-        low, high = min(reach[net]), max(reach[net])
-        if net in PORTS:
-            high = y
-            top.cell.shapes(label).insert(db.DText(net, db.DTrans(x, high - 0.3)))
-        top.box("met3", x - 0.2, low - 0.2, x + 0.2, high)
-
-    box = top.cell.dbbox()
-    print(f"comparator {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2, "
-          f"{len(spines)} spines")
-    print("  " + ", ".join(f"{group} {area:.0f} um2" for group, area in areas.items()))
+    port_spines(top, spines, reach, PORTS, y)
+    report("comparator", top, spines, areas)
     write(layout, OUT)
 
 

@@ -5,8 +5,8 @@ import sys
 import klayout.db as db
 
 from bias_dac import COLUMN_PITCH, SPINE_PITCH, TAP, column_plan, row_base, tie_off, unit_column, via_stack
-from draw import (LAYERS, ROOT, TRACK_PITCH, Sheet, assign_tracks, draw_channel, flatten, mosfet,
-                  read_subckts, resistor, s, take, well_tap, write)
+from draw import (ROOT, TRACK_PITCH, Sheet, assign_tracks, draw_channel, flatten, mosfet, port_spines,
+                  read_subckts, report, resistor, s, take, well_tap, write)
 
 SCHEMATIC = ["spice/dac_bias.spice"]
 DAC_SCHEMATIC = ["spice/bias_dac.spice"]
@@ -151,18 +151,8 @@ def main():
         top.cell.insert(db.DCellInstArray(sheet.cell.cell_index(), db.DTrans(sheet.x, sheet.y)))
 
     # spines, ports to the top edge; VDD has no device here and only its pin
-    label = layout.layer(*LAYERS["met3_label"])
-    for net, x in spines.items():
-        low = min(reach.get(net, [y - 2.0]))
-        high = max(reach.get(net, [y]))
-        if net in PORTS:
-            high = y
-            top.cell.shapes(label).insert(db.DText(net, db.DTrans(x, high - 0.3)))
-        top.box("met3", x - 0.2, low - 0.2, x + 0.2, high)
-
-    box = top.cell.dbbox()
-    print(f"dac_bias {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2, "
-          f"{len(spines)} spines")
+    port_spines(top, spines, reach, PORTS, y)
+    report("dac_bias", top, spines)
     write(layout, OUT)
 
 

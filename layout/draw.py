@@ -266,6 +266,26 @@ def guarded_tracks(terminals, spines, quiet):
     return tracks, len(used)
 
 
+def port_spines(top, spines, reach, ports, edge):
+    """Each spine on met3 over the tracks it joins; a port's runs on to the top edge, labelled there."""
+    label = top.layout.layer(*LAYERS["met3_label"])
+    for net, x in spines.items():
+        if net not in reach and net not in ports:
+            raise SystemExit(f"spine {net} reaches nothing")
+        low, high = min(reach.get(net, [edge - 2.0])), max(reach.get(net, [edge]))
+        if net in ports:
+            high = edge
+            top.cell.shapes(label).insert(db.DText(net, db.DTrans(x, high - 0.3)))
+        top.box("met3", x - 0.2, low - 0.2, x + 0.2, high)
+
+
+def report(name, top, spines, areas=None):
+    box = top.cell.dbbox()
+    print(f"{name} {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2, {len(spines)} spines")
+    if areas:
+        print("  " + ", ".join(f"{group} {area:.0f} um2" for group, area in areas.items()))
+
+
 def write(layout, path):
     os.makedirs(os.path.dirname(path), exist_ok=True)
     layout.write(path)

@@ -4,8 +4,8 @@ import sys
 
 import klayout.db as db
 
-from draw import (LAYERS, ROOT, TRACK_PITCH, Sheet, draw_channel, flatten, guarded_tracks, mim, mosfet,
-                  read_subckts, resistor, s, take, well_tap, write)
+from draw import (ROOT, TRACK_PITCH, Sheet, draw_channel, flatten, guarded_tracks, mim, mosfet, port_spines,
+                  read_subckts, report, resistor, s, take, well_tap, write)
 
 SCHEMATIC = ["spice/trim_mirror.spice"]
 OUT = os.path.join(ROOT, "build/gds/trim_mirror.gds")
@@ -542,20 +542,8 @@ def main():
 
     # spines, ports to the top edge
     top_y = max(y, array_box.top) + 1.0
-    label = layout.layer(*LAYERS["met3_label"])
-    for net, x in spines.items():
-        if net not in reach:
-            sys.exit(f"spine {net} reaches nothing")
-        low, high = min(reach[net]), max(reach[net])
-        if net in PORTS:
-            high = top_y
-            top.cell.shapes(label).insert(db.DText(net, db.DTrans(x, high - 0.3)))
-        top.box("met3", x - 0.2, low - 0.2, x + 0.2, high)
-
-    box = top.cell.dbbox()
-    print(f"trim_mirror {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2, "
-          f"{len(spines)} spines")
-    print("  " + ", ".join(f"{group} {area:.0f} um2" for group, area in areas.items()))
+    port_spines(top, spines, reach, PORTS, top_y)
+    report("trim_mirror", top, spines, areas)
     for side in "mc":
         low, high = centroid(grid, [f"s{side}{k}" for k in range(5)]), centroid(grid, [f"s{side}5"])
         print(f"  s{side}0 to s{side}4 at ({low[0]:+.3f}, {low[1]:+.3f}), s{side}5 at ({high[0]:+.3f}, {high[1]:+.3f})"
