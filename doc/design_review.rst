@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges, R26 by the trim logic's own testbench, and R27 and R28 in the runs for the datasheet. Every case below held and was fixed in the plan or the circuit, except where the fix column says otherwise (R27).
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges, R26 by the trim logic's own testbench, and R27 and R28 in the runs for the datasheet. R29 to R33 come from a review of the macro before its blocks were drawn, and R34 to R37 from the runs on the drawn blocks. Every case below held and was fixed in the plan or the circuit, except where the fix column says otherwise (R27, R29, R35 and R36).
 
-Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run signoff/revtrim.toml`` of the first cut. Figures of R13 to R28 come from the run named beside each, on the extracted core where it says so, at the corners it names. The rows of the project's own configuration that guard a case are named in the fix column.
+Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run signoff/revtrim.toml`` of the first cut. Figures of R13 to R37 come from the run named beside each, on the extracted core where it says so, at the corners it names. The rows of the project's own configuration that guard a case are named in the fix column.
 
 .. list-table::
    :header-rows: 1
@@ -183,5 +183,60 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - The loop is closed at the level above so that a bench can break it, and its pole capacitor is 0.65 pF. Row cascode_regulator_phase_margin.
      - cascode_loop at every corner in CI and at the crossings
      - 71.5 degrees at tt, 63.5 degrees worst at the ss crossing with low passives (cascode_loop, schematic)
+
+   * - R29
+     - The comparator's trip at ss, 1.62 V and 27 C spread -0.56 to +0.36% (3 sigma of five samples) against 0.4% after one attempt, with the sink stacks near triode at the pin's 0.13 V.
+     - moderate
+     - Second attempt kept: a 40 um follower lifts the pin to 0.158 V at ss and 27 C (-0.29 to +0.21% on the schematic). Third attempt, four-device stacks, not kept (ITEST loop 50.6 degrees). Twenty samples then showed a trip sigma of 0.13% at tt and at ss with 27 C, set by the stacks (0.40 to 0.74%/mV a device), so itest_pair_offset and itest_pair_offset_slow both stand on signoff/pending; a six-device stack helped at tt only.
+     - comparator with 5 samples in CI and 20 samples at tt and ss (``signoff sim ... --samples 20 --seed 11``)
+     - 3 sigma -0.57 to +0.61% at tt and -0.50 to +0.52% at ss with 27 C on CI's draw (whole ``.ci/run`` of 23 December, extracted blocks); sigma 0.124% over 20 samples at tt (extracted)
+   * - R30
+     - The master was disturbed after SEARCH fell, and the macro and the tester waited 55 us for it.
+     - moderate
+     - Since the steering rebuild the master no longer rings. Own row search_fall_settle (20 us) on a short bench that lowers SEARCH at the code nearest the tester current, and the macro bench prints the same time over its whole search. The tester procedure keeps its 55 us wait.
+     - search_fall at every corner; macro
+     - 0.71 us at tt, 2.57 us at worst (ff_hot), largest deviation 3.4 to 4.5% for under a microsecond (search_fall, whole ``.ci/run`` of 23 December, extracted blocks); 0.65 us in the macro at tt
+   * - R31
+     - layout/bgr_core.py passed over plan entries that its schematic did not hold, so a misspelt name would drop a device from its matched row without a word.
+     - minor
+     - Every layout script takes its devices through one check that stops on a name the schematic does not hold, and stops on a device left unplaced. The stale names xstart.XMK6 and xstart.XMK7 are gone.
+     - tests/test_layout_plan.py (a misspelt name stops bgr_core's plan); ``make layout``
+     - the drawn core is the same GDS as before, shape for shape
+   * - R32
+     - The largest trim step had 9% margin (0.896% against 1.0%), set at the 31 to 32 transition, on the schematic.
+     - moderate
+     - The drawn trim mirror mirrors every group through one centre, so bit 5 and bits 0 to 4 share a centroid within 0.02 of a column pitch.
+     - trim_sweep on the extracted mirror in CI and on seed 7
+     - largest step 0.902% in CI and 0.918% on seed 7, at 31 to 32 0.50 to 0.69% on seed 7 (trim_sweep, extracted blocks)
+   * - R33
+     - The master overshoots at start-up, 1.10 uA at tt in the datasheet's start-up plot at TRIM 25, and the channels see it at every power-up.
+     - minor
+     - The start-up bench prints the largest peak above the settled current over its cases (overshoot_pct, overshoot_peak_ua), and the datasheet gives it; no row.
+     - startup at every corner
+     - 26% (1.48 uA) at tt, 18% (1.35 uA) at ss_cold and 99% (2.65 uA) at ff_hot (startup, whole ``.ci/run`` of 23 December, extracted blocks)
+   * - R34
+     - On the drawn comparator cmp oscillated with the copy 10 nA above the pin current, because the wiring coupled out1 and cmp onto the comparison node and the cascode amplifier's output.
+     - serious
+     - The comparison and cascode nodes run on guarded tracks with their spines kept clear. New own row cmp_chatter.
+     - comparator at every corner, cmp_chatter and cmp_polarity
+     - 2 to 3 chatter windows in every sample before, 0 after at every corner (comparator, extracted)
+   * - R35
+     - On the drawn comparator the ITEST regulator and the regulated cascode lose their margin at ss_cold.
+     - serious
+     - Not found yet; both rows stand on signoff/pending.
+     - itest_loop and cascode_loop at every corner
+     - ITEST loop 47.4, -10.3 and 67.1 degrees, cascode loop -277.7 degrees at ss_cold (whole ``.ci/run`` of 23 December, extracted blocks)
+   * - R36
+     - With every block drawn the master and copy settle in up to 5.6 us after a code step, against 3 us; the drawn mirror alone settles in 2.4 us.
+     - serious
+     - Not found yet; trim_settle stands on signoff/pending. The search ends on the expected codes at every corner.
+     - trim_settle at every corner; mirror_settle in signoff/trim_mirror.toml
+     - 5.63 us at tt, 3.67 us at ss_cold, 3.87 us at ff_hot (whole ``.ci/run`` of 23 December, extracted blocks)
+   * - R37
+     - The extraction numbers devices, so every bench that read a device current by its schematic name (the master at dac_bias's cascode, the copy cascodes, the DAC units) stopped on a drawn block.
+     - serious
+     - Benches with device probes run as command benches whose probes are mapped through the schematic onto the extracted devices with the same terminals, summing fingers, and the DAC units are read at their cascodes by their bit lines.
+     - tests/test_probes.py; every bench of the whole run
+     - every row of the whole run gave a figure (whole ``.ci/run`` of 23 December, extracted blocks)
 
 Proposals not taken: comparing the master itself during the search, since the specification asks for a copy, and moving the copy gates off the line during the search, since each connection would disturb the master. The copy bits are steered at the drain instead.

@@ -50,13 +50,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **trim_sweep as one transient.** With the arrays' operating point fixed by the drain steering, one transient steps the code through buffered edges every 2 us, SEARCH high for codes 0 to 63 and then low, and reads each code at the end of its slot. A run takes about 31 s of analysis at tt instead of 4.6 to 8.8 minutes. Gear integration is used, because the trapezoidal rule rang on the copy's ammeter between two capacitive nodes.
 
-**Line kicked when SEARCH falls.** The copy's whole current moves from the comparison node to the dump at once, and the comparison node, left floating, is kicked 0.27 V below VSS. The line moves by 7 mV and the master rings for about 40 us at ss_cold (0.94 to 1.026 uA against 0.996 uA settled), so a read 20 to 30 us after SEARCH fell gave +1.0% where the settled master is -0.36%. The macro now reads the master 55 us after SEARCH falls, as a tester must wait before checking the current. The kick itself is not removed yet.
+**Line kicked when SEARCH falls.** The copy's whole current moves from the comparison node to the dump at once, and the comparison node, left floating, is kicked 0.27 V below VSS. The line moves by 7 mV and the master rings for about 40 us at ss_cold (0.94 to 1.026 uA against 0.996 uA settled), so a read 20 to 30 us after SEARCH fell gave +1.0% where the settled master is -0.36%. The macro now reads the master 55 us after SEARCH falls, as a tester must wait before checking the current. The kick itself is not removed yet. Since the steering was rebuilt (the entry on the dump without gate drive), the master no longer rings. A short bench (search_fall) holds the code nearest the tester current, as a search ends, and lowers SEARCH: the master stays within 0.1% from 2 ns after the edge at every corner, with a spike of 0.24 to 0.44% that lasts about a nanosecond, while the comparison node is still kicked to -0.30 V at ss_cold and relaxes over a few hundred microseconds (``signoff sim signoff/revtrim.toml search_fall``, schematic trim mirror). The own row search_fall_settle holds the time to 20 us, and the macro bench prints the same time on the whole search. The tester procedure keeps its 55 us wait, which the macro bench checks.
 
 **Slow settling at the ss crossings.** At ss, 0 C and 1.62 V with nominal or low passives the master and the copy needed 8.0 us to settle within 0.1% after a step to code 0, and trim_sweep's 2 us slots read a step of 2.6 to 2.7% at 31 to 32 (``make crossings``, extracted core). The cause was the one of the dump entry above, and with its fix every crossing settles within 1.9 us (table below).
 
 ## Crossings of the specification's ranges
 
-Each block's shortest benches at the crossings, on the present circuit, from ``signoff sim signoff/extra/crossings.toml`` with the benches named (the runs that ``make crossings`` makes), extracted core with the other blocks as schematics. Every row holds at every crossing.
+Each block's shortest benches at the crossings, on the circuit before the blocks other than bgr_core were drawn, from ``signoff sim signoff/extra/crossings.toml`` with the benches named (the runs that ``make crossings`` makes), extracted core with the other blocks as schematics. Every row holds at every crossing.
 
 | Bench, figure | ss, 0 C, 1.62 V | ss, 0 C, 1.62 V, low passives | ff, 70 C, 1.62 V | ff, 70 C, 1.98 V, high passives |
 |---|---|---|---|---|
@@ -95,6 +95,10 @@ The case of ff, 70 C and 1.62 V with the ff_hot passives (low) is kept as the ro
 
 **Trip offset spread at ss.** On the schematic with five mismatch samples a corner, the trip against the pin current spread from -1.14 to +0.75% at ss_cold (0 C, 1.62 V), -0.51 to +0.29% at ss with 27 C over ten samples of two draws, and only -0.13 to +0.09% at tt. At ss the pin sits near 0.10 to 0.13 V, so the three stacked sink devices run close to triode and the trip moves by 0.19%/mV of the regulated cascode's offset (0.02%/mV at tt), and by 1.6%/mV between the two sink stacks (perturbed runs at ss_cold, schematic). The cascode amplifier's loads (lvt, 1 by 4 um) gave most of that offset. Its pair is now 16 by 4 um and its loads 2 by 8 um, which gives -0.55 to +0.43% at ss_cold, -0.31 to +0.17% at ss with 27 C and -0.12 to +0.07% at tt (``signoff sim signoff/revtrim.toml comparator --schematic``, seeds of CI and 7). The rest at ss comes from the sink stacks' low drain voltage, which the pin level sets, and is not changed: at ss and 27 C the trip moves by 1.6%/mV between the two sink stacks and by 0.06 and 0.08%/mV of the amplifier's pair and loads, so the stacks' own mismatch gives about 0.13% a sigma. The own row itest_pair_offset_slow judges the trip at ss, 1.62 V and 27 C, where the tester trims a slow part. It gives 3 sigma of -0.56 to +0.36% on CI's five samples against 0.4% (-0.94 to +0.63% before the change), so it stands on signoff/pending. Larger sink stacks or a higher pin level at ss would be the next attempts; either loads the ITEST regulator, whose margin is 54 degrees at tt. trim_accuracy, which the trip offset feeds, holds at every corner and sample.
 
+**Trip offset at ss, second and third attempts.** A wider level-shift follower (xfol, 40 by 1 um against 25 by 1 um) has a smaller source-gate voltage, so the pin sits higher and the sink stacks leave the triode edge: 0.158 V against 0.132 V at ss and 27 C, 0.126 V at ss_cold and 0.306 V at ff_hot, inside the 0.10 to 0.32 V range. That cuts both the stacks' own mismatch and the gain from the amplifier's offset. itest_pair_offset_slow gives -0.289 to +0.211% (3 sigma about the mean, sigma 0.083%) against -0.563 to +0.361% before, itest_pair_offset at tt -0.220 to +0.210%, the delays 0.47 us or less and the loops 74.3 degrees (cascode) and 61.1 degrees (ITEST) at their worst corners (``signoff sim signoff/revtrim.toml comparator --corner ss_cold --at temp=27 --samples 5``, cascode_loop and itest_loop, schematic). 50 um put the ff_hot pin at 0.320 V, so the follower stops at 40 um. This second attempt is kept. The third added a fourth device to each sink stack, all eight at 70 by 20 um: -0.122 to +0.157%, but the ITEST loop kept 50.6 degrees at tt before any extracted wiring on ng, the ff_hot pin sat at 0.315 V and the 4,000 um2 of added gate no longer fit under the pin MIM, so it was not kept. A comparator amplifier four times larger, as a test only, lowered sigma from 0.083 to 0.075%, so after the second attempt the stacks give about 0.07% a sigma and the amplifier about 0.04%. The higher pin loses more current in the tester's 100 MOhm, and the trip now lies 0.221, 0.201 and 0.311% below the tester's 1 uA at tt, ss_cold and ff_hot (0.193, 0.267 and 0.280% before), still centred on the copy's three eighths of a unit.
+
+**Drawn comparator slower.** The extracted comparator resolves half an LSB from the low clamp in 1.39, 2.39 and 1.08 us at tt, ss_cold and ff_hot, five to eight times the schematic's (cmp_resolve in ``signoff run signoff/comparator.toml``). The wiring on the gain stage's output out1 is 81 fF against the 3 fF first estimated, and the comparison node carries 76 fF of wiring beside the copy array's output. The limit of 15 us still holds with a factor of six to spare.
+
 **Regulated cascode loop.** No bench measured the loop of the regulated cascode, so the comparator now brings the amplifier output and the cascode gate out as two pins, joined at the level above, and cascode_loop breaks the loop there. With the first 0.2 pF pole capacitor it held 62.4, 50.9 and 65.4 degrees at tt, ss_cold and ff_hot and 44.5 and 47.1 degrees at the ss crossings (low and nominal passives). With the larger pair and loads the capacitor is 0.65 pF, and the loop holds 63.5 degrees or more at every corner and crossing (cascode_loop, schematic). The own row cascode_regulator_phase_margin holds it to 50 degrees. After the change the crossings were run again for the comparator, the ITEST loop, the macro and the model (``signoff sim signoff/extra/crossings.toml comparator itest_loop macro model``, extracted core): the search ends at -0.33% (code 23), +0.19% (34), -0.17% (3) and +0.003% (54), cmp resolves within 1.27 us, the ITEST loop holds 57.0 degrees or more and the model 0.034% or less.
 
 ## dac_bias and bias_dac
@@ -123,6 +127,26 @@ The case of ff, 70 C and 1.62 V with the ff_hot passives (low) is kept as the ro
 
 **Resistor length is compared.** A layout slip planned for the planted fault, R1 drawn at half its length, is caught by LVS, which joins series resistors and compares their length within 1%. The planted layout fault draws the icore leg of the core mirror as ten 2 um fingers instead of one 20 um finger, which LVS merges back to the schematic's width but which carries 80% more current in the kit's models.
 
+## Drawn blocks
+
+**Crosstalk into the trim mirror's slow nodes.** The first drawn trim mirror passed DRC and LVS but settled in 4.2 to 5.8 us after a code step, against 3 us (trim_settle in ``signoff run signoff/trim_mirror.toml``). Removing the extracted coupling capacitors from copies of the run deck gave 1.1 us at tt, and removing only those to the code lines and steering enables gave 1.9 us, so the code edges coupled into icore, vcp, imaster, icopy, dump and ref. The steering rows are now placed last in shelves of their own, the code-line spines sit at the right at least 6 um from any other spine, and the slow nets keep an empty track on each side and other spines at least three pitches away (guarded tracks in layout/draw.py). The row mirror_settle then gives 1.94, 0.73 and 2.43 us at tt, ss_cold and ff_hot, with the other blocks as schematics. The trim line carries 1.6 pF of extracted wiring against the 0.4 pF estimated, about 1% of its 120 pF.
+
+**Latch-up distance in the trim array.** Magic's rule that every p diffusion lies within 15 um of an n tap asked for taps inside the array rows. Each row of 125 columns is cut into five segments of 25, with a 2 um zone between segments for the line's poly contacts and a tap column. The units beside a zone see other surroundings than the rest, but the plan is mirrored through the array centre, so every group has the same share of them.
+
+**cmp toggling on the drawn comparator.** On the extracted comparator cmp oscillated between the rails with the copy 10 nA above the pin current, so the sign check at 138 us read 1 (sign_errors 1 at tt, comparator bench). The wiring put 6.9 fF from the gain stage output out1 and 10.6 fF from cmp onto the comparison node and the cascode amplifier's output, and a kick of about 50 mV on a node that 10 nA slews at 73 mV/us flipped the decision again. The comparison node, the cascode amplifier's output and gate, and k3 now run on guarded tracks with their spines kept clear, which leaves 4.5 fF from out1 (mostly inside the gain stage and clamps) and no coupling from cmp. The new own row cmp_chatter counts the windows after a step of 10 nA or more in which cmp toggles: 2 to 3 in every sample with the first layout, 0 with the guarded one at every corner. The windows after the 2.8 nA steps are left out, since those steps lie inside the trip's mismatch spread.
+
+**Trip mismatch larger than five samples showed.** Twenty samples at tt give a trip sigma of 0.129% on the schematic and 0.124% on the extracted comparator (``signoff sim signoff/revtrim.toml comparator --corner tt --samples 20 --seed 11``), a 3 sigma of 0.39% against the 0.4% of itest_pair_offset, and 0.134% at ss with 27 C and 0.169% at ss_cold. CI's five samples had given 0.22 to 0.25% on the schematic, and give 0.61% on the drawn block, whose extraction numbers its devices and so draws other samples. A 1 mV shift of one sink stack device moves the trip by 0.40, 0.48 and 0.74% from the bottom device to the top one at tt, and the cascode amplifier's pair and loads by 0.01%/mV, so the stacks set the trip's sigma. Six devices of 48 by 20 um in each stack, with a stronger ng pull-up (xpf 21 um) and a follower of 20 um, gave 0.085% at tt but 0.221% at ss with 27 C and 0.49% at ss_cold, where the longer stack loses its headroom at a pin of 0.13 V, and it slowed the tt fall delay to 6.9 us, so it was not kept. Both offset rows stand on signoff/pending. A pin level that rises at ss without passing 0.32 V at ff_hot would be the next attempt.
+
+**ITEST and cascode loops on the drawn comparator.** With the comparator extracted the ITEST regulator keeps 47.4, -10.3 and 67.1 degrees at tt, ss_cold and ff_hot (61.1, 66.6 and 65.0 on the schematic), and the regulated cascode -277.7 degrees at ss_cold in the case with the copy 224 nA low, where the loop gain crosses unity at 167 kHz with -458 degrees of phase (whole run, extracted blocks). The cause has not been found, and both rows stand on signoff/pending.
+
+**Settling with every block drawn.** With the comparator and dac_bias extracted too, trim_settle gives 5.63, 3.67 and 3.87 us at tt, ss_cold and ff_hot (master 2.81, 3.39 and 3.77 us), against 0.73 to 2.43 us for the drawn mirror alone with schematic neighbours. The cause has not been found, and the row stands on signoff/pending.
+
+**DAC units found by their bit lines.** The extraction names the inner net of each repeated DAC unit by its position, so the DNL bench's reads of xu<bit>_<index>.xmn found no device once bias_dac was drawn. The bench now reads each unit at its cascode, whose gate is its bit line, and a probe whose inner net the extraction renamed takes the next unused device with the same named terminals. The DNL only needs each bit's sum, so which unit of a bit is which does not matter.
+
+**Planted circuit faults in drawn blocks.** A fault patched into a drawn block's schematic alone no longer reaches the extracted netlist that the rows simulate. The two circuit faults now rebuild the layout from the patched schematic (build = "make layout"), and the DAC's layout script draws each unit from its own sizes, so the wider bit-5 units are drawn too and LVS matches them.
+
+**Start-up on the drawn trim mirror at ff_hot.** The 1 ms ramp cases at code 63 took 375 and 406 s of analysis at ff_hot on the extracted blocks, and the start-up run there 957 s in all (whole run), against 164 s for the longest run before. The extracted mirror adds about 800 dummy devices tied to VDD and the wiring capacitors to the 1,500 series devices. Start-up itself holds: 21.5, 39.2 and 22.1 us at tt, ss_cold and ff_hot.
+
 ## Top level and benches
 
 **SEARCH pin shorted to its own buffer.** SPICE names ignore case, so the internal buffered search net `search` was the pin `SEARCH`, and the buffer drove its own input (the pin sat at 0.21 V and no search ran). The buffered net is `search_buf`.
@@ -139,11 +163,15 @@ The case of ff, 70 C and 1.62 V with the ff_hot passives (low) is kept as the ro
 
 **Loop vectors lost between analyses.** Vectors made after an analysis belong to its plot and are not seen from later plots. Decks create the vectors they fill in a loop before the first analysis, in the constants plot.
 
+**Device probes lost in extracted cells.** An extracted cell keeps the schematic's net names but numbers its devices (the reference cascode XMC of dac_bias became X0), so every bench that read the master as the drain current of XMC stopped with "no such vector" once dac_bias was drawn, and trim_sweep's reads of the copy cascodes would stop the same way with the trim mirror drawn. Benches with device probes now run as command benches (measure/probed.py), and every command bench's deck maps each probe through the cell's schematic onto the extracted devices with the same terminals, model and length, whose widths must add up to the schematic's (measure/probes.py). A device drawn as fingers is read as the sum of its fingers, and an alter is repeated for each.
+
+**Start-up slower without the wire estimates.** With the estimated wire capacitors taken out of the trim mirror, DAC and reference schematics, the start-up at ss_cold with the schematic blocks took 39.8 us against 27.5 us with them (``signoff sim signoff/revtrim.toml startup --corner ss_cold``, extracted core). The slow case is TRIM 63 with the OTA offset, where the master rings through its 5% band once more before it settles. The extracted blocks bring their own wiring back, and the row is judged on them.
+
 **Start-up offset cases on the extracted core.** The start-up bench altered the threshold of the OTA pair by device name, and an extracted core has the pair as numbered fingers with numbered nets, so every start-up run on the drawn core stopped with "no such device". The start-up bench is a command (measure/startup.py) that finds the pair in the netlist it is given, as the core's lvt PMOS devices split by gate net, and shifts every finger of a side.
 
 **A fault's report read as a cut run.** measure/run_times.py read every run.log under a signoff folder as an ngspice log, and a planted fault's folder holds signoff's own report of the faulty run under that name, so the whole run listed faults/comparator_output_polarity as unfinished. Logs that start as a signoff report are now passed over, and the fault's ngspice runs are read in its run/ folder. The listing keys each run by its folder, so one folder cannot be listed twice. The only other line that named a run was the last one, longest_s, which repeated the name of the longest run below the list whose first line already named it, and so reads as a second listing of that run. longest_s now gives the time alone.
 
-**Second mismatch draw.** Every row with mismatch samples was run once more on seed 7, outside CI (``signoff sim signoff/revtrim.toml BENCH --seed 7``, extracted core where the row says so), and all hold: trim_accuracy -0.66 to +0.68% over 15 samples (macro), untrimmed_window 0.876 to 1.111 uA, trim_reach_down 0.8198 to 0.8213, trim_reach_up 1.2710 to 1.2728 and trim_step 0.90% at most (trim_sweep, run while the copy's eighth unit was still a 24-device stack; the master array, which these rows read, is the same), dac_dnl 0.223 LSB at most (dac_linearity) and itest_pair_offset -0.393% (comparator). held_drift and startup have no samples, so a second draw does not apply to them. After the comparator's change the macro and the comparator were drawn again on seed 7 (``signoff sim signoff/revtrim.toml macro comparator --seed 7``, extracted core): trim_accuracy -0.66 to +0.49% over 15 samples, itest_pair_offset -0.33 to +0.23% at tt, and itest_pair_offset_slow -0.67 to +0.55% at ss and 27 C, missed as on CI's draw. model_agreement and cascode_regulator_phase_margin have no samples, so a second draw does not apply to them; both were run at the crossings, as the notes on the regulated cascode loop and on the model against the transistors give.
+**Second mismatch draw.** Every row with mismatch samples was run once more on seed 7, outside CI (``signoff sim signoff/revtrim.toml BENCH --seed 7``, extracted core where the row says so), and all hold: trim_accuracy -0.66 to +0.68% over 15 samples (macro), untrimmed_window 0.876 to 1.111 uA, trim_reach_down 0.8198 to 0.8213, trim_reach_up 1.2710 to 1.2728 and trim_step 0.90% at most (trim_sweep, run while the copy's eighth unit was still a 24-device stack; the master array, which these rows read, is the same), dac_dnl 0.223 LSB at most (dac_linearity) and itest_pair_offset -0.393% (comparator). held_drift and startup have no samples, so a second draw does not apply to them. After the comparator's change the macro and the comparator were drawn again on seed 7 (``signoff sim signoff/revtrim.toml macro comparator --seed 7``, extracted core): trim_accuracy -0.66 to +0.49% over 15 samples, itest_pair_offset -0.33 to +0.23% at tt, and itest_pair_offset_slow -0.67 to +0.55% at ss and 27 C, missed as on CI's draw. model_agreement and cascode_regulator_phase_margin have no samples, so a second draw does not apply to them; both were run at the crossings, as the notes on the regulated cascode loop and on the model against the transistors give. With the blocks drawn, trim_sweep on seed 7 (``signoff sim signoff/revtrim.toml trim_sweep --seed 7``, every block extracted) gives untrimmed currents of 0.880 to 1.120 uA, reach 0.8206 to 0.8215 and 1.2708 to 1.2719, and a largest step of 0.918% (ss_cold), with 0.50 to 0.69% at 31 to 32, 0.60 to 0.76% at 15 to 16 and 0.76 to 0.90% at 7 to 8. The comparator on seed 7 gave itest_pair_offset -0.25 to +0.22% and itest_pair_offset_slow -0.32 to +0.22%, on the first drawn comparator, before its nodes were guarded.
 
 
 ## Trim logic, model and flow
