@@ -214,7 +214,7 @@ model/revtrim_model.sv models the macro for chip-level simulation. It runs rtl/t
 | icore_ua, imaster_ua, icopy_ua | real outputs | core, master and copy currents in uA |
 | iout_cc_ua, iout_ota_ua, iout_fb_ua | real outputs | DAC currents in uA |
 
-The parameters' defaults are the model bench's fit at tt. The model bench fits them from block runs at the corner it runs: the core with the trim mirror and dac_bias at code 0 at 0, 27 and 70 C (VBE of Q1, the voltage across R1, the core and master currents), the master and copy at each bit alone at 27 C, the comparator's trip against the tester current, the DACs' bit weights, and one resistor unit of the core at the three temperatures. The fitted model searches at 27 C in Icarus, and the transistors then hold its code from 0 to 70 C in 10 C steps. The worst difference is the figure model_error_pct, 0.020%, 0.025% and 0.011% at tt, ss_cold and ff_hot in the whole run, largest at 0 C because the bit weights are fitted at 27 C only. The model has no supply term, so it holds at the supply it was fitted at. A variable `spread`, 1.0 by default, scales the untrimmed current so that a testbench can place it anywhere in the trim range.
+The parameters' defaults are the model bench's fit at tt. The model bench fits them from block runs at the corner it runs: the core with the trim mirror and dac_bias at code 0 at 0, 27 and 70 C (VBE of Q1, the voltage across R1, the core and master currents), the master and copy at each bit alone at 27 C, the comparator's trip against the tester current, the DACs' bit weights, and one resistor unit of the core at the three temperatures. The fitted model searches at 27 C in Icarus, and the transistors then hold its code from 0 to 70 C in 10 C steps. The worst difference is the figure model_error_pct, 0.010%, 0.013% and 0.007% at tt, ss_cold and ff_hot in the whole run of the table above (every block extracted). The bit weights are fitted at 27 C only. The model has no supply term, so it holds at the supply it was fitted at. A variable `spread`, 1.0 by default, scales the untrimmed current so that a testbench can place it anywhere in the trim range.
 
 ## Trim logic
 
