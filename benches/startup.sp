@@ -62,6 +62,12 @@ cw_vcn vcn 0 40f
 * with up=1 the operating point holds the mirror gates at the supply, the zero-current state
 .ic v(vgp)={up*vdd} v(vtrim)={up*vdd}
 
+* Gear integration. The trapezoidal rule rang on the master's start-up peak and read it up to
+* 2.4 times too high at a 1 us print step (101% against 41% with a 2 ns step cap, code 63 at
+* ff_hot), and it crawled through the 1 ms ramp at ff_hot with an OTA offset in sub-nanosecond
+* steps (486 s against 31 s).
+.options method=gear
+
 .control
 set lowest = 1e3
 set fast = 0

@@ -22,11 +22,20 @@ MATCHED = ("amp",)
 MOS_ROWS = [
     ("amp", ["xa1/2", "xa2/2", "xa2/2", "xa1/2"]),
     ("amp", ["xa3/2", "xa4/2", "xa4/2", "xa3/2"]),
-    ("pmos", ["xob", "xpb", "xpn", "xpf/2", "xpf/2", "xat", "xip1", "xip2", "xmo", "xop", "xgs", "xga", "xis"]),
-    ("nmos", ["xns", "xsb", "xnb", "xgl", "xin1", "xin2", "xon", "xgo", "xvo", "xcn", "xcas/2", "xcas/2", "xti"]),
+    ("pmos", ["xob", "xpb", "xpn", "xpf/2", "xpf/2", "xat", "xis"]),
+    ("nmos", ["xns", "xsb", "xnb", "xvo", "xcas/2", "xcas/2", "xti"]),
     ("follower", ["xfol/2", "xfol/2"]),
-    ("clamp", ["xcp"]),
+    ("gain", ["xon"]),
+    ("gain", ["xop", "xmo", "xip1", "xip2", "xgs", "xga"]),
+    ("gain", ["xcp"]),
+    ("gain", ["xcn", "xgo", "xgl", "xin2", "xin1"]),
 ]
+
+# The gain stage, its clamps, its sink and both inverters share a shelf of their own, so
+# out1 and mid stay inside one channel with no spine. Drawn across the pmos and nmos rows,
+# out1 carried 87 fF of wiring against 20 fF of gates and the clamp loop rang for
+# microseconds after each trim step.
+GAIN = "gain"
 
 PIN_CAP = "xcin"
 LOOP_CAP = "xcc"
@@ -43,7 +52,11 @@ GAP = 3.0
 # The comparison node and the regulated cascode's nodes move by millivolts, and a few fF
 # from the gain stage or cmp kicked the node across its trip, so cmp oscillated at a 10 nA
 # overdrive. Their tracks keep an empty track on each side and their spines keep clear.
-QUIET = {"icopy", "vc", "vc_gate", "k3"}
+# The sink gate ng and out1 are kept quiet too. With out1 on the next track ng took 8 fF,
+# which at the trip closes a positive loop through the mirror stack and the gain stage and
+# cost the ITEST and cascode loops all their phase margin at ss_cold, and every fF on out1
+# slows the clamp loop.
+QUIET = {"icopy", "vc", "vc_gate", "k3", "ng", "out1"}
 
 
 def finger_entries(devices, row):
@@ -202,13 +215,15 @@ def main():
     if devices:
         sys.exit("not placed: " + " ".join(sorted(devices)))
 
-    # bands under the pin capacitor: one a stack row, then the other rows shelved,
-    # with the resistor sheets to the right of the capacitor
+    # bands under the pin capacitor: one a stack row, then the other rows shelved and the
+    # gain shelf on its own, with the resistor sheets to the right of the capacitor
     bands = [[sheet] for sheet in stacks]
-    width = 0.0
+    width, group = 0.0, None
     for sheet in [sheet for sheet in sheets if sheet.group != "stack"]:
         box = sheet.cell.dbbox()
-        if len(bands) == len(stacks) or width + box.width() > limit:
+        opens = (sheet.group == GAIN) != (group == GAIN)
+        group = sheet.group
+        if len(bands) == len(stacks) or opens or width + box.width() > limit:
             bands.append([])
             width = 0.0
         bands[-1].append(sheet)

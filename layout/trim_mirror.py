@@ -179,6 +179,12 @@ def unit_row(sheet, y0, flip, left, drains):
     for x0, x1 in [(s[0], s[-1] + UNIT_W) for s in segments]:
         for v0, v1 in strips():
             sheet.box("poly", x0 - 0.5, along(v0), x1 + 0.5, along(v1))
+        # A dummy row keeps the units' poly strips over one diffusion a segment. The tap rail
+        # screens the units from its diffusion pattern, and the row extracts as three devices
+        # a segment in place of 75, which the macro benches would otherwise spend a fifth of
+        # their time on.
+        if tied:
+            sheet.box("diff", x0, along(0), x1, along(UNIT))
         sheet.box("psdm", x0 - 0.125, along(-0.175), x1 + 0.125, along(UNIT + 0.125))
         vs = poly_contacts(sheet, x0 - 0.33, along, tied)
         poly_contacts(sheet, x1 + 0.33, along, tied)

@@ -39,7 +39,10 @@ xvo vc searchb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.2016 as=0.2016 
 * gain stage with clamps to the node
 xgs gs searchb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.92 as=1.92 pd=8.96 ps=8.96 $ cuts the gain stage while off
 xga out1 icopy gs VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.43 as=0.43 pd=2.86 ps=2.86 $ trip about 0.9 V below the supply
-xgl out1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.215 as=0.215 pd=1.86 ps=1.86 $ quarter of the reference
+* The sink runs at three quarters of the reference. At a quarter the clamp loop rang for
+* 2 us after a trim step with the copy 14 nA above the pin current, since out1 came back
+* from the kick far slower than xga drove it up. The node now rests about 75 mV lower.
+xgl out1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.645 as=0.645 pd=3.86 ps=3.86
 xcn VDD out1 icopy VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.48 as=0.48 pd=2.96 ps=2.96 $ clamp, sources the node
 xcp VSS out1 icopy icopy sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.43 as=0.43 pd=2.86 ps=2.86 $ clamp, low vt so it reaches at 1.62 V
 xgo out1 searchb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.2016 as=0.2016 pd=1.8 ps=1.8

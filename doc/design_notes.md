@@ -137,15 +137,15 @@ The case of ff, 70 C and 1.62 V with the ff_hot passives (low) is kept as the ro
 
 **Trip mismatch larger than five samples showed.** Twenty samples at tt give a trip sigma of 0.129% on the schematic and 0.124% on the extracted comparator (``signoff sim signoff/revtrim.toml comparator --corner tt --samples 20 --seed 11``), a 3 sigma of 0.39% against the 0.4% of itest_pair_offset, and 0.134% at ss with 27 C and 0.169% at ss_cold. CI's five samples had given 0.22 to 0.25% on the schematic, and give 0.61% on the drawn block, whose extraction numbers its devices and so draws other samples. A 1 mV shift of one sink stack device moves the trip by 0.40, 0.48 and 0.74% from the bottom device to the top one at tt, and the cascode amplifier's pair and loads by 0.01%/mV, so the stacks set the trip's sigma. Six devices of 48 by 20 um in each stack, with a stronger ng pull-up (xpf 21 um) and a follower of 20 um, gave 0.085% at tt but 0.221% at ss with 27 C and 0.49% at ss_cold, where the longer stack loses its headroom at a pin of 0.13 V, and it slowed the tt fall delay to 6.9 us, so it was not kept. Both offset rows stand on signoff/pending. A pin level that rises at ss without passing 0.32 V at ff_hot would be the next attempt.
 
-**ITEST and cascode loops on the drawn comparator.** With the comparator extracted the ITEST regulator keeps 47.4, -10.3 and 67.1 degrees at tt, ss_cold and ff_hot (61.1, 66.6 and 65.0 on the schematic), and the regulated cascode -277.7 degrees at ss_cold in the case with the copy 224 nA low, where the loop gain crosses unity at 167 kHz with -458 degrees of phase (whole run, extracted blocks). The cause has not been found, and both rows stand on signoff/pending.
+**ITEST and cascode loops on the drawn comparator.** With the comparator extracted the ITEST regulator kept 47.4, -10.3 and 67.1 degrees at tt, ss_cold and ff_hot (61.1, 66.6 and 65.0 on the schematic), and the regulated cascode -277.7 degrees at ss_cold with the copy at the pin current (``signoff sim signoff/revtrim.toml itest_loop cascode_loop``, extracted blocks). The track of the gain stage output out1 ran beside the sink gate ng and put 8.3 fF onto it. With the comparison node at its trip this closes a positive loop from ng through the mirror stack, the cascode and the gain stage, and at ss_cold 1.3 fF of it takes the ITEST loop below 50 degrees. Hand runs of the extracted deck showed it: without the out1 to ng capacitor the margins were 59.6, 59.2 and 65.5 degrees, while removing the coupling between the two pins of either break (16.6 fF from itest to itest_sense, 0.5 fF from vc to vc_gate) changed nothing, so the benches represent the nets joined at the level above. In transient the loop never oscillated, because the gain stage leaves its linear region within about 2 us, and steps of the tester current and of the copy settled with at most one overshoot. The layout keeps ng among the quiet nets, which leaves 0.3 fF from out1, and the loops hold 59.5, 57.1 and 65.6 degrees (ITEST) and 75.9, 74.9 and 73.8 degrees (cascode) at tt, ss_cold and ff_hot, with the decisions 0.04 to 0.11 us slower (same runs after the change). Splitting xpf and the cascode amplifier's loads into fingers costs about 8 degrees at ss_cold through the kit's binned models, which is why the margin there stays below the schematic's.
 
-**Settling with every block drawn.** With the comparator and dac_bias extracted too, trim_settle gives 5.63, 3.67 and 3.87 us at tt, ss_cold and ff_hot (master 2.81, 3.39 and 3.77 us), against 0.73 to 2.43 us for the drawn mirror alone with schematic neighbours. The cause has not been found, and the row stands on signoff/pending.
+**Clamp loop ringing after trim steps.** With every block drawn, trim_settle gave 5.63, 3.67 and 3.87 us at tt, ss_cold and ff_hot, and 1.93, 0.73 and 2.45 us with only the comparator as a schematic, while dac_bias and bgr_core made no difference (``signoff sim`` with the comparator taken out of the bench's cells). The gain stage output out1 ran across the comparator's pmos and nmos rows on a spine and carried 89 fF of wiring against about 20 fF of gates. A code step brings copy drains from the dump level onto the comparison node and kicks it off its clamp (0.85 to 0.74 V on the step from 32 to 31 at tt). The gain stage drove out1 to 1.5 V and only the 75 nA of xgl brought it back, so the clamp loop (icopy, xga, out1, xcn or xcp) rang near 0.55 MHz with the copy 14 nA from the pin current, and the 0.3 pF of the copy output turned the ringing into copy current. On the steps between 0 and 63 at ss_cold the node rose to 0.79 V, where the mirror's steering switch ran out of gate drive, and the copy cascode's drain moved the trim line, so the master needed 3.39 us. The gain stage, both clamps, xgl and both inverters now share a shelf of their own, so out1 and mid stay in one channel with no spine, and out1 runs on a guarded track. It carries 10.6 fF, with nothing measurable to ng. xgl runs at three quarters of the reference (1.5 by 4 um), so out1 returns about as fast as xga drives it up. On the step from 32 to 31 at tt the node is kicked by 90 mV and is back within 1 mV after 0.77 us, against 2.10 us before (hand run of the trim_settle deck, extracted). trim_settle then gives 1.29, 0.89 and 2.29 us, and the ff_hot figure is the master's own step from 63 to 0 (``signoff sim signoff/revtrim.toml trim_settle``, every block extracted). The decisions take 0.46 to 1.67 us, and the comparator's area falls from 38,036 to 32,867 um2. The comparison node now rests about 75 mV lower, which moves the nominal trip at ff_hot from -0.007 to -0.014% (0.005 nA sweep step).
 
 **DAC units found by their bit lines.** The extraction names the inner net of each repeated DAC unit by its position, so the DNL bench's reads of xu<bit>_<index>.xmn found no device once bias_dac was drawn. The bench now reads each unit at its cascode, whose gate is its bit line, and a probe whose inner net the extraction renamed takes the next unused device with the same named terminals. The DNL only needs each bit's sum, so which unit of a bit is which does not matter.
 
 **Planted circuit faults in drawn blocks.** A fault patched into a drawn block's schematic alone no longer reaches the extracted netlist that the rows simulate. The two circuit faults now rebuild the layout from the patched schematic (build = "make layout"), and the DAC's layout script draws each unit from its own sizes, so the wider bit-5 units are drawn too and LVS matches them.
 
-**Start-up on the drawn trim mirror at ff_hot.** The 1 ms ramp cases at code 63 took 375 and 406 s of analysis at ff_hot on the extracted blocks, and the start-up run there 957 s in all (whole run), against 164 s for the longest run before. The extracted mirror adds about 800 dummy devices tied to VDD and the wiring capacitors to the 1,500 series devices. Start-up itself holds: 21.5, 39.2 and 22.1 us at tt, ss_cold and ff_hot.
+**Analysis time with every block drawn.** The first whole run on the drawn blocks spent 177 CPU-minutes of ngspice analysis in signoff/revtrim.toml, over the 150 that CI may spend. A run of the same configuration with four cores (11,427 s in all) showed where it went: trim_sweep 3,850 s over 15 runs, macro 3,230 s over 19, start-up 1,737 s over 3, of which 1,260 s at ff_hot. Two changes bring it back. The trim mirror's two dummy rows were 762 of the extraction's 2,482 devices, each a unit stack tied to VDD, and the macro at tt took 179 s with them and 140 s without, with every printed figure the same (hand runs of the deck with and without those devices). A dummy row now keeps the units' poly strips over one diffusion a segment, which extracts as three devices a segment. The tap rail between the dummy row and the first unit row screens the units from the dummy row's diffusion, and the units' own rows and the poly pattern are unchanged. The mirror extracts as 1,762 devices, 66 of them dummies. The start-up's 1 ms ramps at code 63 with an OTA offset took 467 and 566 s at ff_hot, crawling with sub-nanosecond steps and 26 Newton iterations a step near a supply of 0.98 V, while the same case with Gear integration took 31 s and ended on the same node voltages within 2 uV. The trapezoidal rule also misread the start-up peak at the bench's 1 us print step: the master's peak at code 63 and ff_hot read 101% above the settled current, and a run with a 2 ns step cap gives 41% with either method, which Gear at the print step gives within a point. The start-up bench now integrates with Gear, and its three corners take 934 s together. A sweep of trim_sweep's codes as a DC sweep, each code solved from the last, was tried in place of its transient slots and was slower (over 540 s a run against about 260 s), so the transient stays.
 
 ## Top level and benches
 
