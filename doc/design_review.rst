@@ -193,7 +193,7 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
    * - R30
      - The master was disturbed after SEARCH fell, and the macro and the tester waited 55 us for it.
      - moderate
-     - Since the steering rebuild the master no longer rings. Own row search_fall_settle (20 us) on a short bench that lowers SEARCH at the code nearest the tester current, and the macro bench prints the same time over its whole search. The tester procedure keeps its 55 us wait.
+     - Since the steering rebuild the master no longer rings. Own row search_fall_settle (20 us) on a short bench that lowers SEARCH at the code nearest the tester current, and the macro bench prints the same time over its whole search. The tester procedure and the macro bench now wait 20 us.
      - search_fall at every corner; macro
      - 0.71 us at tt, 2.57 us at worst (ff_hot), largest deviation 3.4 to 4.5% for under a microsecond (search_fall, whole ``.ci/run`` of 23 December, extracted blocks); 0.65 us in the macro at tt
    * - R31

@@ -50,7 +50,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **trim_sweep as one transient.** With the arrays' operating point fixed by the drain steering, one transient steps the code through buffered edges every 2 us, SEARCH high for codes 0 to 63 and then low, and reads each code at the end of its slot. A run takes about 31 s of analysis at tt instead of 4.6 to 8.8 minutes. Gear integration is used, because the trapezoidal rule rang on the copy's ammeter between two capacitive nodes.
 
-**Line kicked when SEARCH falls.** The copy's whole current moves from the comparison node to the dump at once, and the comparison node, left floating, is kicked 0.27 V below VSS. The line moves by 7 mV and the master rings for about 40 us at ss_cold (0.94 to 1.026 uA against 0.996 uA settled), so a read 20 to 30 us after SEARCH fell gave +1.0% where the settled master is -0.36%. The macro now reads the master 55 us after SEARCH falls, as a tester must wait before checking the current. The kick itself is not removed yet. Since the steering was rebuilt (the entry on the dump without gate drive), the master no longer rings. A short bench (search_fall) holds the code nearest the tester current, as a search ends, and lowers SEARCH: the master stays within 0.1% from 2 ns after the edge at every corner, with a spike of 0.24 to 0.44% that lasts about a nanosecond, while the comparison node is still kicked to -0.30 V at ss_cold and relaxes over a few hundred microseconds (``signoff sim signoff/revtrim.toml search_fall``, schematic trim mirror). The own row search_fall_settle holds the time to 20 us, and the macro bench prints the same time on the whole search. The tester procedure keeps its 55 us wait, which the macro bench checks.
+**Line kicked when SEARCH falls.** The copy's whole current moves from the comparison node to the dump at once, and the comparison node, left floating, is kicked 0.27 V below VSS. The line moves by 7 mV and the master rings for about 40 us at ss_cold (0.94 to 1.026 uA against 0.996 uA settled), so a read 20 to 30 us after SEARCH fell gave +1.0% where the settled master is -0.36%. The macro now reads the master 55 us after SEARCH falls, as a tester must wait before checking the current. The kick itself is not removed yet. Since the steering was rebuilt (the entry on the dump without gate drive), the master no longer rings. A short bench (search_fall) holds the code nearest the tester current, as a search ends, and lowers SEARCH: the master stays within 0.1% from 2 ns after the edge at every corner, with a spike of 0.24 to 0.44% that lasts about a nanosecond, while the comparison node is still kicked to -0.30 V at ss_cold and relaxes over a few hundred microseconds (``signoff sim signoff/revtrim.toml search_fall``, schematic trim mirror). The own row search_fall_settle holds the time to 20 us, and the macro bench prints the same time on the whole search. The tester procedure now waits 20 us, the row's limit, and the macro bench reads the master and IOUT_CC from 20 to 30 us after SEARCH falls.
 
 **Slow settling at the ss crossings.** At ss, 0 C and 1.62 V with nominal or low passives the master and the copy needed 8.0 us to settle within 0.1% after a step to code 0, and trim_sweep's 2 us slots read a step of 2.6 to 2.7% at 31 to 32 (``make crossings``, extracted core). The cause was the one of the dump entry above, and with its fix every crossing settles within 1.9 us (table below).
 
