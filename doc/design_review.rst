@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges, R26 by the trim logic's own testbench, and R27 and R28 in the runs for the datasheet. R29 to R33 come from a review of the macro before its blocks were drawn, and R34 to R37 from the runs on the drawn blocks. Every case below held and was fixed in the plan or the circuit, except where the fix column says otherwise (R27, R29, R35 and R36).
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges, R26 by the trim logic's own testbench, and R27 and R28 in the runs for the datasheet. R29 to R33 come from a review of the macro before its blocks were drawn, and R34 to R38 from the runs on the drawn blocks. Every case below held and was fixed in the plan or the circuit, except where the fix column says otherwise (R27 and R29).
 
-Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run signoff/revtrim.toml`` of the first cut. Figures of R13 to R37 come from the run named beside each, on the extracted core where it says so, at the corners it names. The rows of the project's own configuration that guard a case are named in the fix column.
+Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run signoff/revtrim.toml`` of the first cut. Figures of R13 to R38 come from the run named beside each, on the extracted core where it says so, at the corners it names. The rows of the project's own configuration that guard a case are named in the fix column.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +213,7 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - minor
      - The start-up bench prints the largest peak above the settled current over its cases (overshoot_pct, overshoot_peak_ua), and the datasheet gives it; no row.
      - startup at every corner
-     - 26% (1.48 uA) at tt, 18% (1.35 uA) at ss_cold and 99% (2.65 uA) at ff_hot (startup, whole ``.ci/run`` of 23 December, extracted blocks)
+     - 23% (1.44 uA) at tt, 19% at ss_cold and 58% (2.23 uA) at ff_hot with Gear integration (startup, whole ``.ci/run`` at f718f40, extracted blocks); the earlier 99% at ff_hot was the trapezoidal rule ringing on the peak
    * - R34
      - On the drawn comparator cmp oscillated with the copy 10 nA above the pin current, because the wiring coupled out1 and cmp onto the comparison node and the cascode amplifier's output.
      - serious
@@ -221,22 +221,28 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - comparator at every corner, cmp_chatter and cmp_polarity
      - 2 to 3 chatter windows in every sample before, 0 after at every corner (comparator, extracted)
    * - R35
-     - On the drawn comparator the ITEST regulator and the regulated cascode lose their margin at ss_cold.
+     - On the drawn comparator the ITEST regulator and the regulated cascode lost their margin at ss_cold (-10.3 and -277.7 degrees).
      - serious
-     - Not found yet; both rows stand on signoff/pending.
-     - itest_loop and cascode_loop at every corner
-     - ITEST loop 47.4, -10.3 and 67.1 degrees, cascode loop -277.7 degrees at ss_cold (whole ``.ci/run`` of 23 December, extracted blocks)
+     - The wiring put 8.3 fF from the gain stage output out1 onto the sink gate ng, a positive loop at the trip. ng and out1 run on guarded tracks, and the gain stage sits on a shelf of its own.
+     - itest_loop and cascode_loop at every corner, rows itest_regulator_phase_margin and cascode_regulator_phase_margin
+     - ITEST loop 57.7 to 65.8 degrees, cascode loop 74.5 to 76.1 degrees (whole ``.ci/run`` at f718f40, extracted blocks)
    * - R36
-     - With every block drawn the master and copy settle in up to 5.6 us after a code step, against 3 us; the drawn mirror alone settles in 2.4 us.
+     - With every block drawn the master and copy settled in up to 5.6 us after a code step, against 3 us, because the drawn comparator's clamp loop rang after each kick of the comparison node (89 fF on out1).
      - serious
-     - Not found yet; trim_settle stands on signoff/pending. The search ends on the expected codes at every corner.
+     - Gain stage, clamps, sink and inverters on one shelf with out1 in one channel (10.6 fF), and the gain stage's sink at three quarters of the reference.
      - trim_settle at every corner; mirror_settle in signoff/trim_mirror.toml
-     - 5.63 us at tt, 3.67 us at ss_cold, 3.87 us at ff_hot (whole ``.ci/run`` of 23 December, extracted blocks)
+     - trim_settle 0.89 to 2.29 us (whole ``.ci/run`` at f718f40, extracted blocks)
    * - R37
      - The extraction numbers devices, so every bench that read a device current by its schematic name (the master at dac_bias's cascode, the copy cascodes, the DAC units) stopped on a drawn block.
      - serious
      - Benches with device probes run as command benches whose probes are mapped through the schematic onto the extracted devices with the same terminals, summing fingers, and the DAC units are read at their cascodes by their bit lines.
      - tests/test_probes.py; every bench of the whole run
      - every row of the whole run gave a figure (whole ``.ci/run`` of 23 December, extracted blocks)
+   * - R38
+     - With every block drawn the analysis of signoff/revtrim.toml took 177 CPU-minutes and CI 42 minutes, over its 150 CPU-minutes and 30 minutes.
+     - moderate
+     - The trim array's dummy rows lie on one diffusion a segment (720 extracted devices fewer), and the start-up bench integrates with Gear, which also reads the start-up peak right. The tester and the macro bench read the trimmed current 20 us after SEARCH falls, in place of 55 us.
+     - measure/run_times.py at the end of every whole run
+     - 147 CPU-minutes, 26 minutes on 8 cores (whole ``.ci/run`` at f718f40)
 
 Proposals not taken: comparing the master itself during the search, since the specification asks for a copy, and moving the copy gates off the line during the search, since each connection would disturb the master. The copy bits are steered at the drain instead.

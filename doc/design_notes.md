@@ -137,7 +137,7 @@ The case of ff, 70 C and 1.62 V with the ff_hot passives (low) is kept as the ro
 
 **Trip mismatch larger than five samples showed.** Twenty samples at tt give a trip sigma of 0.129% on the schematic and 0.124% on the extracted comparator (``signoff sim signoff/revtrim.toml comparator --corner tt --samples 20 --seed 11``), a 3 sigma of 0.39% against the 0.4% of itest_pair_offset, and 0.134% at ss with 27 C and 0.169% at ss_cold. CI's five samples had given 0.22 to 0.25% on the schematic, and give 0.61% on the drawn block, whose extraction numbers its devices and so draws other samples. A 1 mV shift of one sink stack device moves the trip by 0.40, 0.48 and 0.74% from the bottom device to the top one at tt, and the cascode amplifier's pair and loads by 0.01%/mV, so the stacks set the trip's sigma. Six devices of 48 by 20 um in each stack, with a stronger ng pull-up (xpf 21 um) and a follower of 20 um, gave 0.085% at tt but 0.221% at ss with 27 C and 0.49% at ss_cold, where the longer stack loses its headroom at a pin of 0.13 V, and it slowed the tt fall delay to 6.9 us, so it was not kept. Both offset rows stand on signoff/pending. A pin level that rises at ss without passing 0.32 V at ff_hot would be the next attempt.
 
-**ITEST and cascode loops on the drawn comparator.** With the comparator extracted the ITEST regulator kept 47.4, -10.3 and 67.1 degrees at tt, ss_cold and ff_hot (61.1, 66.6 and 65.0 on the schematic), and the regulated cascode -277.7 degrees at ss_cold with the copy at the pin current (``signoff sim signoff/revtrim.toml itest_loop cascode_loop``, extracted blocks). The track of the gain stage output out1 ran beside the sink gate ng and put 8.3 fF onto it. With the comparison node at its trip this closes a positive loop from ng through the mirror stack, the cascode and the gain stage, and at ss_cold 1.3 fF of it takes the ITEST loop below 50 degrees. Hand runs of the extracted deck showed it: without the out1 to ng capacitor the margins were 59.6, 59.2 and 65.5 degrees, while removing the coupling between the two pins of either break (16.6 fF from itest to itest_sense, 0.5 fF from vc to vc_gate) changed nothing, so the benches represent the nets joined at the level above. In transient the loop never oscillated, because the gain stage leaves its linear region within about 2 us, and steps of the tester current and of the copy settled with at most one overshoot. The layout keeps ng among the quiet nets, which leaves 0.3 fF from out1, and the loops hold 59.5, 57.1 and 65.6 degrees (ITEST) and 75.9, 74.9 and 73.8 degrees (cascode) at tt, ss_cold and ff_hot, with the decisions 0.04 to 0.11 us slower (same runs after the change). Splitting xpf and the cascode amplifier's loads into fingers costs about 8 degrees at ss_cold through the kit's binned models, which is why the margin there stays below the schematic's.
+**ITEST and cascode loops on the drawn comparator.** With the comparator extracted the ITEST regulator kept 47.4, -10.3 and 67.1 degrees at tt, ss_cold and ff_hot (61.1, 66.6 and 65.0 on the schematic), and the regulated cascode -277.7 degrees at ss_cold with the copy at the pin current (``signoff sim signoff/revtrim.toml itest_loop cascode_loop``, extracted blocks). The track of the gain stage output out1 ran beside the sink gate ng and put 8.3 fF onto it. With the comparison node at its trip this closes a positive loop from ng through the mirror stack, the cascode and the gain stage, and at ss_cold 1.3 fF of it takes the ITEST loop below 50 degrees. Hand runs of the extracted deck showed it: without the out1 to ng capacitor the margins were 59.6, 59.2 and 65.5 degrees, while removing the coupling between the two pins of either break (16.6 fF from itest to itest_sense, 0.5 fF from vc to vc_gate) changed nothing, so the benches represent the nets joined at the level above. In transient the loop never oscillated, because the gain stage leaves its linear region within about 2 us, and steps of the tester current and of the copy settled with at most one overshoot. The layout keeps ng among the quiet nets, which leaves 0.3 fF from out1, and the loops hold 59.5, 57.1 and 65.6 degrees (ITEST) and 75.9, 74.9 and 73.8 degrees (cascode) at tt, ss_cold and ff_hot, with the decisions 0.04 to 0.11 us slower (same runs after the change). Splitting xpf and the cascode amplifier's loads into fingers costs about 8 degrees at ss_cold through the kit's binned models, which is why the margin there stays below the schematic's. With the gain stage redrawn as the next note gives, the whole run at f718f40 holds 57.7 to 65.8 degrees (ITEST) and 74.5 to 76.1 degrees (cascode) over the three corners.
 
 **Clamp loop ringing after trim steps.** With every block drawn, trim_settle gave 5.63, 3.67 and 3.87 us at tt, ss_cold and ff_hot, and 1.93, 0.73 and 2.45 us with only the comparator as a schematic, while dac_bias and bgr_core made no difference (``signoff sim`` with the comparator taken out of the bench's cells). The gain stage output out1 ran across the comparator's pmos and nmos rows on a spine and carried 89 fF of wiring against about 20 fF of gates. A code step brings copy drains from the dump level onto the comparison node and kicks it off its clamp (0.85 to 0.74 V on the step from 32 to 31 at tt). The gain stage drove out1 to 1.5 V and only the 75 nA of xgl brought it back, so the clamp loop (icopy, xga, out1, xcn or xcp) rang near 0.55 MHz with the copy 14 nA from the pin current, and the 0.3 pF of the copy output turned the ringing into copy current. On the steps between 0 and 63 at ss_cold the node rose to 0.79 V, where the mirror's steering switch ran out of gate drive, and the copy cascode's drain moved the trim line, so the master needed 3.39 us. The gain stage, both clamps, xgl and both inverters now share a shelf of their own, so out1 and mid stay in one channel with no spine, and out1 runs on a guarded track. It carries 10.6 fF, with nothing measurable to ng. xgl runs at three quarters of the reference (1.5 by 4 um), so out1 returns about as fast as xga drives it up. On the step from 32 to 31 at tt the node is kicked by 90 mV and is back within 1 mV after 0.77 us, against 2.10 us before (hand run of the trim_settle deck, extracted). trim_settle then gives 1.29, 0.89 and 2.29 us, and the ff_hot figure is the master's own step from 63 to 0 (``signoff sim signoff/revtrim.toml trim_settle``, every block extracted). The decisions take 0.46 to 1.67 us, and the comparator's area falls from 38,036 to 32,867 um2. The comparison node now rests about 75 mV lower, which moves the nominal trip at ff_hot from -0.007 to -0.014% (0.005 nA sweep step).
 
@@ -145,7 +145,7 @@ The case of ff, 70 C and 1.62 V with the ff_hot passives (low) is kept as the ro
 
 **Planted circuit faults in drawn blocks.** A fault patched into a drawn block's schematic alone no longer reaches the extracted netlist that the rows simulate. The two circuit faults now rebuild the layout from the patched schematic (build = "make layout"), and the DAC's layout script draws each unit from its own sizes, so the wider bit-5 units are drawn too and LVS matches them.
 
-**Analysis time with every block drawn.** The first whole run on the drawn blocks spent 177 CPU-minutes of ngspice analysis in signoff/revtrim.toml, over the 150 that CI may spend. A run of the same configuration with four cores (11,427 s in all) showed where it went: trim_sweep 3,850 s over 15 runs, macro 3,230 s over 19, start-up 1,737 s over 3, of which 1,260 s at ff_hot. Two changes bring it back. The trim mirror's two dummy rows were 762 of the extraction's 2,482 devices, each a unit stack tied to VDD, and the macro at tt took 179 s with them and 140 s without, with every printed figure the same (hand runs of the deck with and without those devices). A dummy row now keeps the units' poly strips over one diffusion a segment, which extracts as three devices a segment. The tap rail between the dummy row and the first unit row screens the units from the dummy row's diffusion, and the units' own rows and the poly pattern are unchanged. The mirror extracts as 1,762 devices, 66 of them dummies. The start-up's 1 ms ramps at code 63 with an OTA offset took 467 and 566 s at ff_hot, crawling with sub-nanosecond steps and 26 Newton iterations a step near a supply of 0.98 V, while the same case with Gear integration took 31 s and ended on the same node voltages within 2 uV. The trapezoidal rule also misread the start-up peak at the bench's 1 us print step: the master's peak at code 63 and ff_hot read 101% above the settled current, and a run with a 2 ns step cap gives 41% with either method, which Gear at the print step gives within a point. The start-up bench now integrates with Gear, and its three corners take 934 s together. A sweep of trim_sweep's codes as a DC sweep, each code solved from the last, was tried in place of its transient slots and was slower (over 540 s a run against about 260 s), so the transient stays.
+**Analysis time with every block drawn.** The first whole run on the drawn blocks spent 177 CPU-minutes of ngspice analysis in signoff/revtrim.toml, over the 150 that CI may spend. A run of the same configuration with four cores (11,427 s in all) showed where it went: trim_sweep 3,850 s over 15 runs, macro 3,230 s over 19, start-up 1,737 s over 3, of which 1,260 s at ff_hot. Two changes bring it back. The trim mirror's two dummy rows were 762 of the extraction's 2,482 devices, each a unit stack tied to VDD, and the macro at tt took 179 s with them and 140 s without, with every printed figure the same (hand runs of the deck with and without those devices). A dummy row now keeps the units' poly strips over one diffusion a segment, which extracts as three devices a segment. The tap rail between the dummy row and the first unit row screens the units from the dummy row's diffusion, and the units' own rows and the poly pattern are unchanged. The mirror extracts as 1,762 devices, 66 of them dummies. The start-up's 1 ms ramps at code 63 with an OTA offset took 467 and 566 s at ff_hot, crawling with sub-nanosecond steps and 26 Newton iterations a step near a supply of 0.98 V, while the same case with Gear integration took 31 s and ended on the same node voltages within 2 uV. The trapezoidal rule also misread the start-up peak at the bench's 1 us print step: in the 10 us ramp at code 63 and ff_hot the master's peak read 101% above the settled current, a run with a 2 ns step cap gives 41% with either method, and Gear at the print step gives 42%. The start-up bench now integrates with Gear, and its three corners take 900 s together in the whole run at f718f40, which spent 147 CPU-minutes in all. The largest start-up peak is then 58% at ff_hot, in the zero-current start at code 63, which was not run with a step cap. A sweep of trim_sweep's codes as a DC sweep, each code solved from the last, was tried in place of its transient slots and was slower (over 540 s a run against about 260 s), so the transient stays.
 
 ## Top level and benches
 
@@ -171,7 +171,7 @@ The case of ff, 70 C and 1.62 V with the ff_hot passives (low) is kept as the ro
 
 **A fault's report read as a cut run.** measure/run_times.py read every run.log under a signoff folder as an ngspice log, and a planted fault's folder holds signoff's own report of the faulty run under that name, so the whole run listed faults/comparator_output_polarity as unfinished. Logs that start as a signoff report are now passed over, and the fault's ngspice runs are read in its run/ folder. The listing keys each run by its folder, so one folder cannot be listed twice. The only other line that named a run was the last one, longest_s, which repeated the name of the longest run below the list whose first line already named it, and so reads as a second listing of that run. longest_s now gives the time alone.
 
-**Second mismatch draw.** Every row with mismatch samples was run once more on seed 7, outside CI (``signoff sim signoff/revtrim.toml BENCH --seed 7``, extracted core where the row says so), and all hold: trim_accuracy -0.66 to +0.68% over 15 samples (macro), untrimmed_window 0.876 to 1.111 uA, trim_reach_down 0.8198 to 0.8213, trim_reach_up 1.2710 to 1.2728 and trim_step 0.90% at most (trim_sweep, run while the copy's eighth unit was still a 24-device stack; the master array, which these rows read, is the same), dac_dnl 0.223 LSB at most (dac_linearity) and itest_pair_offset -0.393% (comparator). held_drift and startup have no samples, so a second draw does not apply to them. After the comparator's change the macro and the comparator were drawn again on seed 7 (``signoff sim signoff/revtrim.toml macro comparator --seed 7``, extracted core): trim_accuracy -0.66 to +0.49% over 15 samples, itest_pair_offset -0.33 to +0.23% at tt, and itest_pair_offset_slow -0.67 to +0.55% at ss and 27 C, missed as on CI's draw. model_agreement and cascode_regulator_phase_margin have no samples, so a second draw does not apply to them; both were run at the crossings, as the notes on the regulated cascode loop and on the model against the transistors give. With the blocks drawn, trim_sweep on seed 7 (``signoff sim signoff/revtrim.toml trim_sweep --seed 7``, every block extracted) gives untrimmed currents of 0.880 to 1.120 uA, reach 0.8206 to 0.8215 and 1.2708 to 1.2719, and a largest step of 0.918% (ss_cold), with 0.50 to 0.69% at 31 to 32, 0.60 to 0.76% at 15 to 16 and 0.76 to 0.90% at 7 to 8. The comparator on seed 7 gave itest_pair_offset -0.25 to +0.22% and itest_pair_offset_slow -0.32 to +0.22%, on the first drawn comparator, before its nodes were guarded.
+**Second mismatch draw.** Every row with mismatch samples was run once more on seed 7, outside CI (``signoff sim signoff/revtrim.toml BENCH --seed 7``, extracted core where the row says so), and all hold: trim_accuracy -0.66 to +0.68% over 15 samples (macro), untrimmed_window 0.876 to 1.111 uA, trim_reach_down 0.8198 to 0.8213, trim_reach_up 1.2710 to 1.2728 and trim_step 0.90% at most (trim_sweep, run while the copy's eighth unit was still a 24-device stack; the master array, which these rows read, is the same), dac_dnl 0.223 LSB at most (dac_linearity) and itest_pair_offset -0.393% (comparator). held_drift and startup have no samples, so a second draw does not apply to them. After the comparator's change the macro and the comparator were drawn again on seed 7 (``signoff sim signoff/revtrim.toml macro comparator --seed 7``, extracted core): trim_accuracy -0.66 to +0.49% over 15 samples, itest_pair_offset -0.33 to +0.23% at tt, and itest_pair_offset_slow -0.67 to +0.55% at ss and 27 C, missed as on CI's draw. model_agreement and cascode_regulator_phase_margin have no samples, so a second draw does not apply to them; both were run at the crossings, as the notes on the regulated cascode loop and on the model against the transistors give. With the blocks drawn, trim_sweep on seed 7 (``signoff sim signoff/revtrim.toml trim_sweep --seed 7``, every block extracted) gives untrimmed currents of 0.880 to 1.120 uA, reach 0.8206 to 0.8215 and 1.2708 to 1.2719, and a largest step of 0.918% (ss_cold), with 0.50 to 0.69% at 31 to 32, 0.60 to 0.76% at 15 to 16 and 0.76 to 0.90% at 7 to 8. The comparator on seed 7 gave itest_pair_offset -0.25 to +0.22% and itest_pair_offset_slow -0.32 to +0.22%, on the first drawn comparator, before its nodes were guarded. After the comparator's gain stage was redrawn, the macro and the comparator were drawn again on seed 7 (``signoff sim signoff/revtrim.toml comparator macro --seed 7``, every block extracted): trim_accuracy -0.41 to +0.50% over 15 samples, itest_pair_offset -0.22 to +0.25% and itest_pair_offset_slow -0.28 to +0.24%, both met on this draw, and the decisions within 1.67 us with no chatter and no sign error. The same blocks were run at the four crossings (``signoff sim signoff/extra/crossings.toml trim_settle comparator itest_loop cascode_loop``, every block extracted): trim_settle 0.72 to 2.56 us (ff with high passives the slowest), the ITEST loop 58.6 degrees or more, the cascode loop 68.3 degrees or more, and the decisions within 1.60 us. The other benches have not been run at the crossings on the drawn blocks.
 
 
 ## Trim logic, model and flow
