@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges, R26 by the trim logic's own testbench, and R27 and R28 in the runs for the datasheet. R29 to R33 come from a review of the macro before its blocks were drawn, and R34 to R38 from the runs on the drawn blocks. Every case below held and was fixed in the plan or the circuit, except where the fix column says otherwise (R27 and R29).
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges, R26 by the trim logic's own testbench, and R27 and R28 in the runs for the datasheet. R29 to R33 come from a review of the macro before its blocks were drawn, and R34 to R38 from the runs on the drawn blocks. Every case below held and was fixed in the plan or the circuit, except where the fix column or the figure says otherwise (R27, R29 and R38).
 
 Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run signoff/revtrim.toml`` of the first cut. Figures of R13 to R38 come from the run named beside each, on the extracted core where it says so, at the corners it names. The rows of the project's own configuration that guard a case are named in the fix column.
 
@@ -243,6 +243,6 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - moderate
      - The trim array's dummy rows lie on one diffusion a segment (720 extracted devices fewer), and the start-up bench integrates with Gear, which also reads the start-up peak right. The tester and the macro bench read the trimmed current 20 us after SEARCH falls, in place of 55 us.
      - measure/run_times.py at the end of every whole run
-     - 147 CPU-minutes, 26 minutes on 8 cores (whole ``.ci/run`` at f718f40)
+     - 147 CPU-minutes and 26 minutes on 8 cores (whole ``.ci/run`` at f718f40), 157 CPU-minutes and 27 minutes in a second run at 23552ae, so the budget is held on one run and missed on the other
 
 Proposals not taken: comparing the master itself during the search, since the specification asks for a copy, and moving the copy gates off the line during the search, since each connection would disturb the master. The copy bits are steered at the drain instead.

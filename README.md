@@ -81,7 +81,7 @@ The untrimmed current's spread over mismatch, from `make mismatch` at the circui
 
 `make crossings` runs each block's shortest benches at the crossings of the specification's ranges: ss at 0 C and 1.62 V with nominal and with low passives, ff at 70 C and 1.62 V, and ff at 70 C and 1.98 V with high passives. It runs every block drawn. On the drawn blocks only trim_settle, comparator, itest_loop and cascode_loop have been run there, and every row held; the other benches were last run there with bgr_core drawn and the other blocks as schematics, where every row held. The figures are in doc/design_notes.md.
 
-The whole run took 26 minutes on 8 cores. The ngspice analysis of signoff/revtrim.toml took 147 CPU-minutes (8,823 s, with 67 s of the OpenROAD flow), within the 150 CPU-minutes that CI may spend but with little to spare, and its longest run, start-up at ff_hot, took 337 s. trim_sweep (3,033 s over 15 runs) and the macro bench (2,594 s over 19 runs) take two thirds of it. The first run with every block drawn took 177 CPU-minutes and 42 minutes, and the analysis-time note in doc/design_notes.md gives what brought it down.
+The whole run took 26 minutes on 8 cores. The ngspice analysis of signoff/revtrim.toml took 147 CPU-minutes (8,823 s, with 67 s of the OpenROAD flow), and its longest run, start-up at ff_hot, took 337 s. A second whole run on a clean clone at 23552ae, with the same circuits and benches, took 27 minutes and 157 CPU-minutes (9,407 s), so the analysis sits at the 150 CPU-minutes that CI may spend and crosses it from one run to the next. trim_sweep (3,033 s over 15 runs in the first) and the macro bench (2,594 s over 19 runs) take two thirds of it. Device bypass cut the macro bench by a quarter but moved the master by up to 0.1% after SEARCH fell, and a coarser step in trim_sweep saved 7% and moved its steps by 0.002 points, so neither was kept. The first run with every block drawn took 177 CPU-minutes and 42 minutes, and the analysis-time note in doc/design_notes.md gives what brought it down.
 
 ![bgr_core layout](doc/bgr_core_layout.png)
 

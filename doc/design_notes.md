@@ -145,7 +145,7 @@ The case of ff, 70 C and 1.62 V with the ff_hot passives (low) is kept as the ro
 
 **Planted circuit faults in drawn blocks.** A fault patched into a drawn block's schematic alone no longer reaches the extracted netlist that the rows simulate. The two circuit faults now rebuild the layout from the patched schematic (build = "make layout"), and the DAC's layout script draws each unit from its own sizes, so the wider bit-5 units are drawn too and LVS matches them.
 
-**Analysis time with every block drawn.** The first whole run on the drawn blocks spent 177 CPU-minutes of ngspice analysis in signoff/revtrim.toml, over the 150 that CI may spend. A run of the same configuration with four cores (11,427 s in all) showed where it went: trim_sweep 3,850 s over 15 runs, macro 3,230 s over 19, start-up 1,737 s over 3, of which 1,260 s at ff_hot. Two changes bring it back. The trim mirror's two dummy rows were 762 of the extraction's 2,482 devices, each a unit stack tied to VDD, and the macro at tt took 179 s with them and 140 s without, with every printed figure the same (hand runs of the deck with and without those devices). A dummy row now keeps the units' poly strips over one diffusion a segment, which extracts as three devices a segment. The tap rail between the dummy row and the first unit row screens the units from the dummy row's diffusion, and the units' own rows and the poly pattern are unchanged. The mirror extracts as 1,762 devices, 66 of them dummies. The start-up's 1 ms ramps at code 63 with an OTA offset took 467 and 566 s at ff_hot, crawling with sub-nanosecond steps and 26 Newton iterations a step near a supply of 0.98 V, while the same case with Gear integration took 31 s and ended on the same node voltages within 2 uV. The trapezoidal rule also misread the start-up peak at the bench's 1 us print step: in the 10 us ramp at code 63 and ff_hot the master's peak read 101% above the settled current, a run with a 2 ns step cap gives 41% with either method, and Gear at the print step gives 42%. The start-up bench now integrates with Gear, and its three corners take 900 s together in the whole run at f718f40, which spent 147 CPU-minutes in all. The largest start-up peak is then 58% at ff_hot, in the zero-current start at code 63, which was not run with a step cap. A sweep of trim_sweep's codes as a DC sweep, each code solved from the last, was tried in place of its transient slots and was slower (over 540 s a run against about 260 s), so the transient stays.
+**Analysis time with every block drawn.** The first whole run on the drawn blocks spent 177 CPU-minutes of ngspice analysis in signoff/revtrim.toml, over the 150 that CI may spend. A run of the same configuration with four cores (11,427 s in all) showed where it went: trim_sweep 3,850 s over 15 runs, macro 3,230 s over 19, start-up 1,737 s over 3, of which 1,260 s at ff_hot. Two changes bring it back. The trim mirror's two dummy rows were 762 of the extraction's 2,482 devices, each a unit stack tied to VDD, and the macro at tt took 179 s with them and 140 s without, with every printed figure the same (hand runs of the deck with and without those devices). A dummy row now keeps the units' poly strips over one diffusion a segment, which extracts as three devices a segment. The tap rail between the dummy row and the first unit row screens the units from the dummy row's diffusion, and the units' own rows and the poly pattern are unchanged. The mirror extracts as 1,762 devices, 66 of them dummies. The start-up's 1 ms ramps at code 63 with an OTA offset took 467 and 566 s at ff_hot, crawling with sub-nanosecond steps and 26 Newton iterations a step near a supply of 0.98 V, while the same case with Gear integration took 31 s and ended on the same node voltages within 2 uV. The trapezoidal rule also misread the start-up peak at the bench's 1 us print step: in the 10 us ramp at code 63 and ff_hot the master's peak read 101% above the settled current, a run with a 2 ns step cap gives 41% with either method, and Gear at the print step gives 42%. The start-up bench now integrates with Gear, and its three corners take 900 s together in the whole run at f718f40, which spent 147 CPU-minutes in all. The largest start-up peak is then 58% at ff_hot, in the zero-current start at code 63, which was not run with a step cap. A sweep of trim_sweep's codes as a DC sweep, each code solved from the last, was tried in place of its transient slots and was slower (over 540 s a run against about 260 s), so the transient stays. Device bypass (``.options bypass=1``) took the macro deck at tt from 131 to 99 s but moved IOUT_CC by 180 ppm and left the master outside 0.1% of its read value until the end of the run, and a 200 ns step cap in trim_sweep saved 7% and moved its steps by up to 0.002 points, so neither was kept. A second whole run on a clean clone at 23552ae took 157 CPU-minutes against the first run's 147, with the same circuits, so the analysis sits at the limit.
 
 ## Top level and benches
 
