@@ -10,27 +10,29 @@ xbt1 CODE1 0 0 vio vio TRIM1 sky130_fd_sc_hd__buf_2
 xbt0 CODE0 0 0 vio vio TRIM0 sky130_fd_sc_hd__buf_2
 
 .csparam search_off_s = {search_off}
+.csparam read_s = {search_off + 20u}
+.csparam stop_s = {search_off + 30u}
 .control
 save v(vdd) v(ITEST) v(DONE) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
 + @m.xdut.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id] @m.xmcc.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 500n 265u
+tran 500n $&stop_s
 let imaster = @m.xdut.xdacb.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
 let iout_cc = abs(@m.xmcc.msky130_fd_pr__pfet_01v8_lvt[id])
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
-meas tran imaster_a avg imaster from=255u to=265u
+meas tran imaster_a avg imaster from=$&read_s to=$&stop_s
 
 * tester procedure step 9, IOUT_CC at code 10 read through the channel mirror
-meas tran iout_cc_a avg iout_cc from=255u to=265u
+meas tran iout_cc_a avg iout_cc from=$&read_s to=$&stop_s
 meas tran done_at when v(DONE)=$&half rise=1
 meas tran v_itest_search_v avg v(ITEST) from=100u to=230u
 meas tran v_itest_low_peak_v max v(ITEST) from=20u to=70u
-meas tran bit5 find v(CODE5) at=265u
-meas tran bit4 find v(CODE4) at=265u
-meas tran bit3 find v(CODE3) at=265u
-meas tran bit2 find v(CODE2) at=265u
-meas tran bit1 find v(CODE1) at=265u
-meas tran bit0 find v(CODE0) at=265u
+meas tran bit5 find v(CODE5) at=$&stop_s
+meas tran bit4 find v(CODE4) at=$&stop_s
+meas tran bit3 find v(CODE3) at=$&stop_s
+meas tran bit2 find v(CODE2) at=$&stop_s
+meas tran bit1 find v(CODE1) at=$&stop_s
+meas tran bit0 find v(CODE0) at=$&stop_s
 
 let trim_error_pct = (imaster_a / 1u - 1) * 100
 let imaster_ua = imaster_a * 1e6

@@ -64,8 +64,8 @@ cw_vcn vcn 0 40f
 
 * Gear integration. The trapezoidal rule rang on the master's start-up peak and read it up to
 * 2.4 times too high at a 1 us print step (101% against 41% with a 2 ns step cap, 10 us ramp at
-* code 63 and ff_hot), and it crawled through the 1 ms ramp at ff_hot with an OTA offset in sub-nanosecond
-* steps (486 s against 31 s).
+* code 63 and ff_hot), and it crawled through the 1 ms ramp at ff_hot with an OTA offset in
+* sub-nanosecond steps (486 s against 31 s).
 .options method=gear
 
 .control
