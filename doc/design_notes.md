@@ -171,7 +171,7 @@ The case of ff, 70 C and 1.62 V with the ff_hot passives (low) is kept as the ro
 
 **A fault's report read as a cut run.** measure/run_times.py read every run.log under a signoff folder as an ngspice log, and a planted fault's folder holds signoff's own report of the faulty run under that name, so the whole run listed faults/comparator_output_polarity as unfinished. Logs that start as a signoff report are now passed over, and the fault's ngspice runs are read in its run/ folder. The listing keys each run by its folder, so one folder cannot be listed twice. The only other line that named a run was the last one, longest_s, which repeated the name of the longest run below the list whose first line already named it, and so reads as a second listing of that run. longest_s now gives the time alone.
 
-**Second mismatch draw.** Every row with mismatch samples was run once more on seed 7, outside CI (``signoff sim signoff/revtrim.toml BENCH --seed 7``, extracted core where the row says so), and all hold: trim_accuracy -0.66 to +0.68% over 15 samples (macro), untrimmed_window 0.876 to 1.111 uA, trim_reach_down 0.8198 to 0.8213, trim_reach_up 1.2710 to 1.2728 and trim_step 0.90% at most (trim_sweep, run while the copy's eighth unit was still a 24-device stack; the master array, which these rows read, is the same), dac_dnl 0.223 LSB at most (dac_linearity) and itest_pair_offset -0.393% (comparator). held_drift and startup have no samples, so a second draw does not apply to them. After the comparator's change the macro and the comparator were drawn again on seed 7 (``signoff sim signoff/revtrim.toml macro comparator --seed 7``, extracted core): trim_accuracy -0.66 to +0.49% over 15 samples, itest_pair_offset -0.33 to +0.23% at tt, and itest_pair_offset_slow -0.67 to +0.55% at ss and 27 C, missed as on CI's draw. model_agreement and cascode_regulator_phase_margin have no samples, so a second draw does not apply to them; both were run at the crossings, as the notes on the regulated cascode loop and on the model against the transistors give. With the blocks drawn, trim_sweep on seed 7 (``signoff sim signoff/revtrim.toml trim_sweep --seed 7``, every block extracted) gives untrimmed currents of 0.880 to 1.120 uA, reach 0.8206 to 0.8215 and 1.2708 to 1.2719, and a largest step of 0.918% (ss_cold), with 0.50 to 0.69% at 31 to 32, 0.60 to 0.76% at 15 to 16 and 0.76 to 0.90% at 7 to 8. The comparator on seed 7 gave itest_pair_offset -0.25 to +0.22% and itest_pair_offset_slow -0.32 to +0.22%, on the first drawn comparator, before its nodes were guarded. After the comparator's gain stage was redrawn, the macro and the comparator were drawn again on seed 7 (``signoff sim signoff/revtrim.toml comparator macro --seed 7``, every block extracted): trim_accuracy -0.41 to +0.50% over 15 samples, itest_pair_offset -0.22 to +0.25% and itest_pair_offset_slow -0.28 to +0.24%, both met on this draw, and the decisions within 1.67 us with no chatter and no sign error. The same blocks were run at the four crossings (``signoff sim signoff/extra/crossings.toml trim_settle comparator itest_loop cascode_loop``, every block extracted): trim_settle 0.72 to 2.56 us (ff with high passives the slowest), the ITEST loop 58.6 degrees or more, the cascode loop 68.3 degrees or more, and the decisions within 1.60 us. The other benches have not been run at the crossings on the drawn blocks.
+**Second mismatch draw.** Every row with mismatch samples was run once more on seed 7, outside CI (``signoff sim signoff/revtrim.toml BENCH --seed 7``, extracted core where the row says so), and all hold: trim_accuracy -0.66 to +0.68% over 15 samples (macro), untrimmed_window 0.876 to 1.111 uA, trim_reach_down 0.8198 to 0.8213, trim_reach_up 1.2710 to 1.2728 and trim_step 0.90% at most (trim_sweep, run while the copy's eighth unit was still a 24-device stack; the master array, which these rows read, is the same), dac_dnl 0.223 LSB at most (dac_linearity) and itest_pair_offset -0.393% (comparator). held_drift and startup have no samples, so a second draw does not apply to them. After the comparator's change the macro and the comparator were drawn again on seed 7 (``signoff sim signoff/revtrim.toml macro comparator --seed 7``, extracted core): trim_accuracy -0.66 to +0.49% over 15 samples, itest_pair_offset -0.33 to +0.23% at tt, and itest_pair_offset_slow -0.67 to +0.55% at ss and 27 C, missed as on CI's draw. model_agreement and cascode_regulator_phase_margin have no samples, so a second draw does not apply to them; both were run at the crossings, as the notes on the regulated cascode loop and on the model against the transistors give. With the blocks drawn, trim_sweep on seed 7 (``signoff sim signoff/revtrim.toml trim_sweep --seed 7``, every block extracted) gives untrimmed currents of 0.880 to 1.120 uA, reach 0.8206 to 0.8215 and 1.2708 to 1.2719, and a largest step of 0.918% (ss_cold), with 0.50 to 0.69% at 31 to 32, 0.60 to 0.76% at 15 to 16 and 0.76 to 0.90% at 7 to 8. The comparator on seed 7 gave itest_pair_offset -0.25 to +0.22% and itest_pair_offset_slow -0.32 to +0.22%, on the first drawn comparator, before its nodes were guarded. After the comparator's gain stage was redrawn, the macro and the comparator were drawn again on seed 7 (``signoff sim signoff/revtrim.toml comparator macro --seed 7``, every block extracted): trim_accuracy -0.41 to +0.50% over 15 samples, itest_pair_offset -0.22 to +0.25% and itest_pair_offset_slow -0.28 to +0.24%, both met on this draw, and the decisions within 1.67 us with no chatter and no sign error. The same blocks were run at the four crossings (``signoff sim signoff/extra/crossings.toml trim_settle comparator itest_loop cascode_loop``, every block extracted): trim_settle 0.72 to 2.56 us (ff with high passives the slowest), the ITEST loop 58.6 degrees or more, the cascode loop 68.3 degrees or more, and the decisions within 1.60 us. itest_regulator_phase_margin, cascode_regulator_phase_margin and trim_settle, closed by the comparator's change, have no mismatch samples, so a second draw does not apply to them. The other benches have not been run at the crossings on the drawn blocks.
 
 
 ## Trim logic, model and flow
