@@ -1,5 +1,5 @@
 revtrim whole macro start-up through a 10 us supply ramp at trim code 25, master current and supply written for the datasheet
-.param search_on = 1 search_off = 2 itest_on = 1
+.param search_on = 1 search_off = 2 itest_on = 1 tester = 1u
 * unity code 25
 .param trim5 = 0 trim4 = 1 trim3 = 1 trim2 = 0 trim1 = 0 trim0 = 1
 .include harness.inc

@@ -43,7 +43,7 @@ xmota IOUT_OTA IOUT_OTA vch vch sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1
 xmfb IOUT_FB IOUT_FB vch vch sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tester current source, 100 MOhm and 100 pF, forced in step 4
-iitest 0 ITEST pwl(0 0 {itest_on} 0 {itest_on + 10n} 1u)
+iitest 0 ITEST pwl(0 0 {itest_on} 0 {itest_on + 10n} {tester})
 ritest ITEST 0 100meg
 citest ITEST 0 100p
 

@@ -1,5 +1,5 @@
 revtrim whole macro, search with ITEST forced before SEARCH
-.param search_on = 71u search_off = 235u itest_on = 30u
+.param search_on = 71u search_off = 235u itest_on = 30u tester = 1u
 .include harness.inc
 .include search.inc
 .end

@@ -1,5 +1,5 @@
 revtrim quiescent power, SEARCH low, comparator off
-.param search_on = 1 search_off = 2 itest_on = 1
+.param search_on = 1 search_off = 2 itest_on = 1 tester = 1u
 * unity code 25
 .param trim5 = 0 trim4 = 1 trim3 = 1 trim2 = 0 trim1 = 0 trim0 = 1
 .include harness.inc
