@@ -70,7 +70,7 @@ mismatch: setup
 		--sensitivity build/mismatch/sensitivity/spec/core_sensitivity
 
 # each block's shortest benches at the crossings of the specification's ranges
-CROSSING_BENCHES := dac comparator itest_loop cascode_loop loop trim_loop trim_settle search_fall startup trim_sweep macro model
+CROSSING_BENCHES := dac comparator first_decision itest_loop cascode_loop loop trim_loop trim_settle search_fall startup trim_sweep macro model
 
 crossings: setup rtl layout
 	signoff sim signoff/extra/crossings.toml $(CROSSING_BENCHES) --out build/crossings -j $(shell nproc)

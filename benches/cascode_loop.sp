@@ -19,7 +19,8 @@ ccopy icopy 0 60f
 vinj gate amp dc 0 ac 1
 iinj 0 gate dc 0 ac 0
 
-xdut vdd 0 itest itest icopy search cmp amp gate comparator
+* idle input low, the copy sends nothing there while searching
+xdut vdd 0 itest itest icopy 0 search cmp amp gate comparator
 
 .control
 * copy at the pin current, and 224 nA below and above it, which clamp the comparison node

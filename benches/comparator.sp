@@ -26,7 +26,10 @@ iicopy 0 icopy pwl(0 0 5u 0 5.01u {ibase - 224n}
 + 200u {ibase - 10n} 200.01u 0)
 ccopy icopy 0 60f
 
-xdut vdd 0 itest itest icopy search cmp cmp_vc cmp_vc comparator
+* copy's fixed units on the idle input while search is low
+iidle 0 idle pwl(0 {0.78 * ibase} 5u {0.78 * ibase} 5.01u 0 200u 0 200.01u {0.78 * ibase})
+
+xdut vdd 0 itest itest icopy idle search cmp cmp_vc cmp_vc comparator
 
 .csparam vsup = {vdd}
 .control

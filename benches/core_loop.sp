@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 xdut vdd 0 ota_out vgp icore ibias vtrim sense bgr_core
 
 * next stages as the top level wires them, search low at the unity code 25
-xtrim vdd 0 icore vtrim vtrim imaster 0 sense 0 0 vdd vdd 0 0 vdd trim_mirror
+xtrim vdd 0 icore vtrim vtrim imaster 0 0 sense 0 0 vdd vdd 0 0 vdd trim_mirror
 xdacb vdd 0 imaster ibias vbn vcn dac_bias
 
 * loop break, voltage and current injection

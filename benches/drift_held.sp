@@ -40,9 +40,9 @@ xmfb iout_fb iout_fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16
 
 * blocks wired as in revtrim
 xcore vdd 0 vgp vgp icore ibias vtrim sense bgr_core
-xtrim vdd 0 icore vtrim vtrim imaster icopy sense search_buf c5 c4 c3 c2 c1 c0 trim_mirror
+xtrim vdd 0 icore vtrim vtrim imaster icopy idle sense search_buf c5 c4 c3 c2 c1 c0 trim_mirror
 xdacb vdd 0 imaster ibias vbn vcn dac_bias
-xcmp vdd 0 itest itest icopy search_buf cmp cmp_vc cmp_vc comparator
+xcmp vdd 0 itest itest icopy idle search_buf cmp cmp_vc cmp_vc comparator
 ritest itest 0 100meg
 citest itest 0 100p
 
@@ -54,6 +54,7 @@ cw_vtrim vtrim 0 60f
 cw_sense sense 0 10f
 cw_imaster imaster 0 15f
 cw_icopy icopy 0 10f
+cw_idle idle 0 10f
 cw_vbn vbn 0 40f
 cw_vcn vcn 0 40f
 cw_cmp cmp 0 5f

@@ -26,7 +26,10 @@ citest itest 0 100p
 iicopy 0 icopy pwl(0 0 {search_at} 0 {search_at + 10n} {code0} {edge2} {code0} {edge2 + 10n} {trial})
 ccopy icopy 0 60f
 
-xdut vdd 0 itest itest icopy search cmp cmp_vc cmp_vc comparator
+* the same fixed units on the idle input until SEARCH
+iidle 0 idle pwl(0 {code0} {search_at} {code0} {search_at + 10n} 0)
+
+xdut vdd 0 itest itest icopy idle search cmp cmp_vc cmp_vc comparator
 
 .csparam decide_s = {edge3}
 .csparam stop_s = {edge3 + 0.1u}

@@ -19,7 +19,8 @@ ccopy icopy 0 60f
 vinj sense itest dc 0 ac 1
 iinj 0 sense dc 0 ac 0
 
-xdut vdd 0 itest sense icopy search cmp cmp_vc cmp_vc comparator
+* idle input low, the copy sends nothing there while searching
+xdut vdd 0 itest sense icopy 0 search cmp cmp_vc cmp_vc comparator
 
 .control
 let pins = vector(3)

@@ -26,10 +26,10 @@ xbs search_src 0 0 vdd vdd search sky130_fd_sc_hd__buf_2
 * blocks wired as in revtrim, core current through an ammeter
 xcore vdd 0 vgp vgp icore_out ibias vtrim sense bgr_core
 vicore icore_out icore 0
-xtrim vdd 0 icore vtrim vtrim imaster icopy sense search c5 c4 c3 c2 c1 c0 trim_mirror
+xtrim vdd 0 icore vtrim vtrim imaster icopy icopy sense search c5 c4 c3 c2 c1 c0 trim_mirror
 xdacb vdd 0 imaster ibias vbn vcn dac_bias
 
-* copy held at the comparison node's voltage at the trip
+* copy and its idle output held at the comparison node's voltage at the trip
 vcopy icopy 0 {vnode}
 
 * wires between blocks

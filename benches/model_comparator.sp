@@ -11,7 +11,8 @@ ritest itest 0 100meg
 citest itest 0 100p
 iicopy 0 icopy 1u
 ccopy icopy 0 60f
-xcmp vdd 0 itest itest icopy search cmp cmp_vc cmp_vc comparator
+* idle input low, the copy sends nothing there while searching
+xcmp vdd 0 itest itest icopy 0 search cmp cmp_vc cmp_vc comparator
 
 * one res_high_po unit of the core, 50 mV across
 vunit unit 0 0.05

@@ -29,7 +29,7 @@ xb0 trim_level 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
 
 * blocks wired as at the top level
 xcore vdd 0 vgp vgp icore ibias vtrim sense bgr_core
-xtrim vdd 0 icore vtrim vtrim imaster icopy sense search c5 c4 c3 c2 c1 c0 trim_mirror
+xtrim vdd 0 icore vtrim vtrim imaster icopy idle sense search c5 c4 c3 c2 c1 c0 trim_mirror
 xdacb vdd 0 imaster ibias vbn vcn dac_bias
 
 * dacs at full scale, their unit gates load vbn
@@ -46,8 +46,10 @@ cpin_cc iout_cc 0 50f
 cpin_ota iout_ota 0 50f
 cpin_fb iout_fb 0 50f
 
-* copy output into a comparator-like input
+* copy output into a comparator-like input, and its idle output into the comparator's
+* level-shift follower with ITEST open
 xcmp icopy icopy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xidle 0 0 idle idle sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=17.2 as=17.2 pd=81.72 ps=81.72
 
 * wires between blocks
 cw_vgp vgp 0 10f

@@ -25,9 +25,9 @@ xbufs search_src 0 0 vdd vdd search sky130_fd_sc_hd__buf_2
 
 * blocks wired as in revtrim
 xcore vdd 0 vgp vgp icore ibias vtrim sense bgr_core
-xtrim vdd 0 icore vtrim vtrim imaster icopy sense search c5 c4 c3 c2 c1 c0 trim_mirror
+xtrim vdd 0 icore vtrim vtrim imaster icopy idle sense search c5 c4 c3 c2 c1 c0 trim_mirror
 xdacb vdd 0 imaster ibias vbn vcn dac_bias
-xcmp vdd 0 itest itest icopy search cmp cmp_vc cmp_vc comparator
+xcmp vdd 0 itest itest icopy idle search cmp cmp_vc cmp_vc comparator
 
 * tester on ITEST
 iitest 0 itest 1u
@@ -41,6 +41,7 @@ cw_vtrim vtrim 0 60f
 cw_sense sense 0 10f
 cw_imaster imaster 0 15f
 cw_icopy icopy 0 10f
+cw_idle idle 0 10f
 cw_vbn vbn 0 40f
 cw_vcn vcn 0 40f
 

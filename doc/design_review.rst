@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges, R26 by the trim logic's own testbench, and R27 and R28 in the runs for the datasheet. R29 to R33 come from a review of the macro before its blocks were drawn, and R34 to R38 from the runs on the drawn blocks. Every case below held and was fixed in the plan or the circuit, except where the fix column or the figure says otherwise (R27, R29 and R38).
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges, R26 by the trim logic's own testbench, and R27 and R28 in the runs for the datasheet. R29 to R33 come from a review of the macro before its blocks were drawn, and R34 to R39 from the runs on the drawn blocks. Every case below held and was fixed in the plan or the circuit, except where the fix column or the figure says otherwise (R27, R29 and R38).
 
-Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run signoff/revtrim.toml`` of the first cut. Figures of R13 to R38 come from the run named beside each, on the extracted core where it says so, at the corners it names. The rows of the project's own configuration that guard a case are named in the fix column.
+Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run signoff/revtrim.toml`` of the first cut. Figures of R13 to R39 come from the run named beside each, on the extracted core where it says so, at the corners it names. The rows of the project's own configuration that guard a case are named in the fix column.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
    * - R2
      - A source that starts at SEARCH charges the pin at 10 mV/us and the first two decisions are wrong. With the input off, 1 uA into 100 MOhm lifts the pin past the device rating.
      - serious
-     - ITEST is tied to VSS through a switch while SEARCH is low, and the tester forces it before SEARCH rises. Row itest_late_trim.
+     - The regulated input holds ITEST low whether SEARCH is high or low, and the tester forces it before SEARCH rises. Row itest_late_trim.
      - macro (ITEST on at 30 us) and itest_late (ITEST on at SEARCH), same code; peak V(ITEST) with SEARCH low
      - peak 1.1 mV with SEARCH low (macro); code 27 and -0.73% in both cases (macro, itest_late)
    * - R3
@@ -108,7 +108,7 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
    * - R16
      - The nominal search ends beyond half a step (-0.73% at tt on code 27, -0.52% at ff_hot), and the stretch row trim_residual misses.
      - moderate
-     - Most of the error came from the line disturbed by the copy array, which R13 removed. The rest is the comparator's trip below the tester's 1 uA: 0.193, 0.247 and 0.280% at tt, ss_cold and ff_hot, of which the tester's 100 MOhm takes 0.178, 0.102 and 0.275% (V(ITEST) 0.10 to 0.28 V) and the comparator's offset -0.015, -0.145 and -0.005%. The copy is seven eighths of a unit lighter than the master: half a unit rounds the search, and three eighths (0.21 to 0.33%) centre it on that trip. The pin rests on the input stack while SEARCH is low, so it is settled at the first decision, and the macro reads the master 55 us after SEARCH falls, once the line has recovered from the copy's steering.
+     - Most of the error came from the line disturbed by the copy array, which R13 removed. The rest is the comparator's trip below the tester's 1 uA: 0.193, 0.247 and 0.280% at tt, ss_cold and ff_hot, of which the tester's 100 MOhm takes 0.178, 0.102 and 0.275% (V(ITEST) 0.10 to 0.28 V) and the comparator's offset -0.015, -0.145 and -0.005%. The copy is seven eighths of a unit lighter than the master: half a unit rounds the search, and three eighths (0.21 to 0.33%) centre it on that trip. The macro reads the master once the line has recovered from the copy's steering.
      - macro at every corner with trim_residual printed at every corner and sample; comparator and trim_sweep for the parts
      - tt -0.05% on code 28, ss_cold +0.29% on code 43, ff_hot +0.24% on code 12, each within half a step; trim_residual met in every sample, worst +0.77% (whole ``.ci/run`` of 23 December, extracted core)
    * - R17
@@ -156,13 +156,13 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
    * - R24
      - A copy bit steered by its code bit alone would drive icopy from the TRIM code while SEARCH is low, into a comparator that is off.
      - serious
-     - Each copy steering cell takes the NAND of its code bit and SEARCH, and the copy's fixed units go to the dump while SEARCH is low.
+     - Each copy steering cell takes the NAND of its code bit and SEARCH, and while SEARCH is low the copy's bits go to the dump and its fixed units to the comparator's idle input.
      - power with SEARCH low at the unity code; comparator off-state supply current
      - quiescent power 11.08 uW at the unity code with SEARCH low (power, whole ``.ci/run`` of 23 December); comparator off 1.1 nA at tt (comparator)
    * - R25
      - At ff, 70 C and 1.62 V (a crossing) the ITEST pin, tied to VSS while SEARCH was low, was still charging from the tester's 1 uA at the bit-5 decision, and the search ended on code 31 at -1.78%.
      - serious
-     - While SEARCH is low the pin rests on the comparator's input stack as a diode, so the regulator only pulls it down at SEARCH. Row function_ff_low_supply (macro at ff_hot with the supply at 1.62 V).
+     - While SEARCH is low the copy's fixed units keep the ITEST regulator running, so the pin charges to its level once the tester forces it. Row function_ff_low_supply (macro at ff_hot with the supply at 1.62 V).
      - function_ff_low_supply in every whole run; ``make crossings``, macro at ff, 70 C, 1.62 V with nominal passives
      - +0.14% on code 12 (whole ``.ci/run`` of 23 December, extracted core); +0.19% on code 34 with nominal passives (crossing run)
    * - R26
@@ -244,5 +244,11 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - The trim array's dummy rows lie on one diffusion a segment (720 extracted devices fewer), and the start-up bench integrates with Gear, which also reads the start-up peak right. The tester and the macro bench read the trimmed current 20 us after SEARCH falls, in place of 55 us.
      - measure/run_times.py at the end of every whole run
      - 147 CPU-minutes and 26 minutes on 8 cores (whole ``.ci/run`` at f718f40), 157 CPU-minutes and 27 minutes in a second run at 23552ae, so the budget is held on one run and missed on the other
+   * - R39
+     - SEARCH just before a TCLK edge: the settling ITEST pin kept bit 5 for copies 2% above the pin current.
+     - serious
+     - The copy's fixed units run the ITEST regulator while SEARCH is low. Row first_decision_errors.
+     - first_decision
+     - turns at +0.26% (extracted)
 
 Proposals not taken: comparing the master itself during the search, since the specification asks for a copy, and moving the copy gates off the line during the search, since each connection would disturb the master. The copy bits are steered at the drain instead.

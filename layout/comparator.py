@@ -9,7 +9,7 @@ from draw import (ROOT, TRACK_PITCH, Sheet, draw_channel, flatten, guarded_track
 
 SCHEMATIC = ["spice/comparator.spice"]
 OUT = os.path.join(ROOT, "build/gds/comparator.gds")
-PORTS = ["VDD", "VSS", "itest", "itest_sense", "icopy", "search", "cmp", "vc", "vc_gate"]
+PORTS = ["VDD", "VSS", "itest", "itest_sense", "icopy", "idle", "search", "cmp", "vc", "vc_gate"]
 
 # sink stacks: each level of the input stack pairs with the same level of the mirror
 # stack in a 2 x 2 cross-coupled quad, quads side by side under the pin capacitor
@@ -23,7 +23,7 @@ MOS_ROWS = [
     ("amp", ["xa1/2", "xa2/2", "xa2/2", "xa1/2"]),
     ("amp", ["xa3/2", "xa4/2", "xa4/2", "xa3/2"]),
     ("pmos", ["xob", "xpb", "xpn", "xpf/2", "xpf/2", "xat", "xis"]),
-    ("nmos", ["xns", "xsb", "xnb", "xvo", "xcas/2", "xcas/2", "xti"]),
+    ("nmos", ["xns", "xsb", "xnb", "xvo", "xcas/2", "xcas/2", "xidle"]),
     ("follower", ["xfol/2", "xfol/2"]),
     ("gain", ["xon"]),
     ("gain", ["xop", "xmo", "xip1", "xip2", "xgs", "xga"]),

@@ -9,7 +9,7 @@ from draw import (ROOT, TRACK_PITCH, Sheet, draw_channel, flatten, guarded_track
 
 SCHEMATIC = ["spice/trim_mirror.spice"]
 OUT = os.path.join(ROOT, "build/gds/trim_mirror.gds")
-PORTS = ["VDD", "VSS", "icore", "vtrim", "vreg", "imaster", "icopy", "sense", "search",
+PORTS = ["VDD", "VSS", "icore", "vtrim", "vreg", "imaster", "icopy", "idle", "sense", "search",
          "c5", "c4", "c3", "c2", "c1", "c0"]
 
 # unit array: four rows of 125 columns; rows 0 and 1 share drain channel A, rows 2 and 3

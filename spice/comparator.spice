@@ -1,4 +1,4 @@
-.subckt comparator VDD VSS itest itest_sense icopy search cmp vc vc_gate
+.subckt comparator VDD VSS itest itest_sense icopy idle search cmp vc vc_gate
 
 * search complement
 xis searchb search VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.2016 as=0.2016 pd=1.8 ps=1.8
@@ -56,10 +56,9 @@ xmo mid search VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.2016 as=0.2016 
 xop cmp mid VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.4032 as=0.4032 pd=2.64 ps=2.64
 xon cmp mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2751 as=0.2751 pd=2.15 ps=2.15
 
-* off state, every current stopped and the pin on the input stack as a diode
-* The pin rests a little above its regulated level, and the regulator pulls it down
-* within microseconds of SEARCH. Charging the pin from 0 V on the tester current took
-* up to 45 us at ff and 1.62 V, past the first decision.
-xti itest searchb ng VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.96 as=0.96 pd=4.96 ps=4.96 $ input stack as a diode
+* off state
+* The copy's fixed units arrive on idle while SEARCH is low and bias the follower in place of
+* xpf, so the pin is already regulated when SEARCH rises. A pin still settling at the first
+* decision pours its 140 pF into the input stack and shifts the mirrored current.
+xidle ng searchb idle VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.48 as=0.48 pd=2.96 ps=2.96
 .ends
-

@@ -70,7 +70,7 @@ xnout out enable d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xndump dump enableb d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-.subckt trim_mirror VDD VSS icore vtrim vreg imaster icopy sense search c5 c4 c3 c2 c1 c0
+.subckt trim_mirror VDD VSS icore vtrim vreg imaster icopy idle sense search c5 c4 c3 c2 c1 c0
 
 * turnaround, 5 in and 10 out
 xti1 icore icore VSS turn_unit
@@ -162,7 +162,7 @@ xsm3 dm3 imaster dump c3 VDD VSS trim_steer
 xsm4 dm4 imaster dump c4 VDD VSS trim_steer
 xsm5 dm5 imaster dump c5 VDD VSS trim_steer
 
-* copy, 114.125 units, steered to the comparator only while searching
+* copy, 114.125 units, to icopy while searching and to the comparator's idle input otherwise
 * Seven eighths of a unit lighter than the master. Half a unit makes the search round to the
 * nearest code. The further three eighths (0.21 to 0.33% of the master, 0.26% at code 30) offset
 * the comparator's trip below the tester's 1 uA, -0.19 to -0.28% over the corners: the current
@@ -184,7 +184,7 @@ xse6 dump vcp se VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 xse7 dump vcp se VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xse8 dump vcp se VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkc dc vcp sc VDD sky130_fd_pr__pfet_01v8 w=48.09 l=1 ad=13.9461 as=13.9461 pd=96.76 ps=96.76 $ scaled as the diode cascode for 114.5 units; the 114 on sc now run 0.4% below its density
-xsc dc icopy dump search VDD VSS trim_steer
+xsc dc icopy idle search VDD VSS trim_steer
 
 * copy bits
 xcb0 sc0 vtrim VDD trim_unit

@@ -79,7 +79,7 @@ Two rows are missed and stand on signoff/pending with their figures: the compara
 
 The untrimmed current's spread over mismatch, from `make mismatch` at the circuit of the earlier whole run (schematic, seed 11, 30 samples a corner), is 1.05% a sigma at tt (0.957 to 0.999 uA), 1.11% at ss_cold (0.869 to 0.908 uA) and 0.98% at ff_hot (1.082 to 1.126 uA).
 
-`make crossings` runs each block's shortest benches at the crossings of the specification's ranges: ss at 0 C and 1.62 V with nominal and with low passives, ff at 70 C and 1.62 V, and ff at 70 C and 1.98 V with high passives. It runs every block drawn. On the drawn blocks only trim_settle, comparator, itest_loop and cascode_loop have been run there, and every row held; the other benches were last run there with bgr_core drawn and the other blocks as schematics, where every row held. The figures are in doc/design_notes.md.
+`make crossings` runs each block's shortest benches at the crossings of the specification's ranges: ss at 0 C and 1.62 V with nominal and with low passives, ff at 70 C and 1.62 V, and ff at 70 C and 1.98 V with high passives. It runs every block drawn. On the drawn blocks only trim_settle, comparator, first_decision, itest_loop and cascode_loop have been run there, and every row held; the other benches were last run there with bgr_core drawn and the other blocks as schematics, where every row held. The figures are in doc/design_notes.md.
 
 The whole run took 26 minutes on 8 cores. The ngspice analysis of signoff/revtrim.toml took 147 CPU-minutes (8,823 s, with 67 s of the OpenROAD flow), and its longest run, start-up at ff_hot, took 337 s. A second whole run on a clean clone at 23552ae, with the same circuits and benches, took 27 minutes and 157 CPU-minutes (9,407 s), so the analysis sits at the 150 CPU-minutes that CI may spend and crosses it from one run to the next. trim_sweep (3,033 s over 15 runs in the first) and the macro bench (2,594 s over 19 runs) take two thirds of it. Device bypass cut the macro bench by a quarter but moved the master by up to 0.1% after SEARCH fell, and a coarser step in trim_sweep saved 7% and moved its steps by 0.002 points, so neither was kept. The first run with every block drawn took 177 CPU-minutes and 42 minutes, and the analysis-time note in doc/design_notes.md gives what brought it down.
 
@@ -93,11 +93,11 @@ Every analog block is drawn by its own klayout.db script (`make layout`), and ea
 |---|---|---|---|
 | bgr_core | 154.1 by 228.7 | 35,253 | pnps in a 3 by 3 common centroid inside a ring of dummies, resistors interdigitated in equal segments, OTA pair in common centroid |
 | trim_mirror | 246.7 by 422.2 | 104,132 | 500 units in four rows of 125 with dummy columns and two dummy rows on one diffusion a segment, every group mirrored through one centre, trim line on a met2 grid |
-| comparator | 199.0 by 165.2 | 32,867 | ITEST sink stacks in cross-coupled quads under the 40 pF pin MIM, amplifier pair and loads ABBA, gain stage and inverters on a shelf of their own |
+| comparator | 200.2 by 165.2 | 33,065 | ITEST sink stacks in cross-coupled quads under the 40 pF pin MIM, amplifier pair and loads ABBA, gain stage and inverters on a shelf of their own |
 | bias_dac, one of three | 36.0 by 120.5 | 4,333 | 63 units and dummies in a point-symmetric grid of 4 by 16, bit 5 a checkerboard |
 | dac_bias | 24.0 by 59.1 | 1,416 | ten reference units in the DAC's own column with a dummy at each end |
 
-The blocks add up to about 186,700 um2 before the top level is assembled. The trim array (38,867 um2) and the pin MIM (19,600 um2) are the largest single parts. The device areas summed from the schematics by `measure/area.py` are:
+The blocks add up to about 186,900 um2 before the top level is assembled. The trim array (38,867 um2) and the pin MIM (19,600 um2) are the largest single parts. The device areas summed from the schematics by `measure/area.py` are:
 
 | Block | Devices | Gate area (um2) | MIM area (um2) | Resistor area (um2) |
 |---|---|---|---|---|
@@ -105,7 +105,7 @@ The blocks add up to about 186,700 um2 before the top level is assembled. The tr
 | trim_mirror | 1,667 | 14,954 | 5,457 | 270 |
 | dac_bias | 15 | 204 | 0 | 7 |
 | bias_dac, three | 468 | 3,795 | 0 | 0 |
-| comparator | 39 | 7,504 | 19,924 | 735 |
+| comparator | 39 | 7,503 | 19,924 | 735 |
 
 ![trim_mirror layout](doc/trim_mirror_layout.png) ![comparator layout](doc/comparator_layout.png) ![bias_dac layout](doc/bias_dac_layout.png) ![dac_bias layout](doc/dac_bias_layout.png)
 
@@ -120,7 +120,7 @@ The blocks add up to about 186,700 um2 before the top level is assembled. The tr
 | SEARCH | input | 1 runs the search and turns the comparator and copy array on |
 | TCLK | input | 50 kHz trim clock. It clocks the search while SEARCH is high, and one rising edge with SEARCH low clears the search sequence |
 | RST_N | input | asynchronous reset of the trim logic |
-| ITEST | input (current) | 1.00 uA forced by the tester, held at 0.10 to 0.32 V while SEARCH is high; while SEARCH is low the pin rests on the input stack as a diode (about 0.6 V with 1 uA forced, VSS with none) |
+| ITEST | input (current) | 1.00 uA forced by the tester, held at 0.10 to 0.32 V while SEARCH is high; while SEARCH is low the copy array's fixed units keep the regulator running, so the pin sits 5 to 63 mV higher with 1 uA forced (0.13 to 0.37 V over the corners, comparator bench, extracted), or at VSS with none |
 | CODE[5:0], DONE | output | search result, held until the next search or reset, and its valid flag, which falls with SEARCH |
 
 The search starts on the first TCLK rising edge after SEARCH rises. Two periods let the copy array and the comparator settle, then each of six periods sets the next trial bit and keeps it if cmp is 1 on the following edge, MSB first. DONE rises on the eighth edge. The copy array is seven eighths of a unit lighter than the master: half a unit makes the search end on the code nearest the tester current, and three eighths offset the comparator's trip below the tester current (the current lost in the tester's 100 MOhm at the pin and the comparator's offset, 0.20 to 0.31% over the corners in the comparator bench with the 40 um follower, schematic comparator, recorded in the design notes).

@@ -13,7 +13,7 @@ revtrim is a bias hard macro for a multichannel SiPM readout chip on SKY130 (sky
 | SEARCH | input | 1 runs the search and turns the comparator and copy array on |
 | TCLK | input | 50 kHz trim clock. It clocks the search while SEARCH is high, and one rising edge with SEARCH low clears the search sequence |
 | RST_N | input | asynchronous reset of the trim logic, active low |
-| ITEST | input (current) | 1.00 uA forced by the tester, held at 0.10 to 0.32 V while SEARCH is high, resting near 0.6 V on the input stack while SEARCH is low |
+| ITEST | input (current) | 1.00 uA forced by the tester, held at 0.10 to 0.32 V while SEARCH is high and at 0.13 to 0.37 V while SEARCH is low |
 | CODE[5:0] | output | search result, held until the next search or reset |
 | DONE | output | CODE valid, rises on the eighth TCLK edge after SEARCH and falls with SEARCH |
 
@@ -30,7 +30,7 @@ revtrim is a bias hard macro for a multichannel SiPM readout chip on SKY130 (sky
 
 ## Function
 
-The master current is (115 + code)/140 of the untrimmed current, which is the master current at the unity code 25. Code 0 gives about 0.82 and code 63 about 1.27 of it (trim_sweep of the whole run below, extracted core), so every untrimmed current from 0.80 to 1.20 uA reaches 1.00 uA. Each DAC sinks its code times a tenth of the master current. While SEARCH is high the trim mirror follows the search, and a copy of the master array, seven eighths of a unit lighter, is compared with the current that reaches ITEST. Half a unit of that offset makes the search end on the nearest code, and the rest makes up for the current that the tester's 100 MOhm takes at the pin. While SEARCH is low the mirror takes TRIM, and the copy array and the comparator draw no current. When SEARCH falls at the end of a search, the master leaves its settled value by 3.4 to 3.7% for under a microsecond and stays within 0.1% from 0.09, 0.58 and 0.71 us after the edge at ss_cold, tt and ff_hot (search_fall bench, whole run of 23 December at f718f40, extracted blocks). The tester reads the trimmed current from 20 us after SEARCH falls.
+The master current is (115 + code)/140 of the untrimmed current, which is the master current at the unity code 25. Code 0 gives about 0.82 and code 63 about 1.27 of it (trim_sweep of the whole run below, extracted core), so every untrimmed current from 0.80 to 1.20 uA reaches 1.00 uA. Each DAC sinks its code times a tenth of the master current. While SEARCH is high the trim mirror follows the search, and a copy of the master array, seven eighths of a unit lighter, is compared with the current that reaches ITEST. Half a unit of that offset makes the search end on the nearest code, and the rest makes up for the current that the tester's 100 MOhm takes at the pin. While SEARCH is low the mirror takes TRIM, the comparator's own bias is off, and the copy array's fixed units bias its ITEST regulator in place of that bias, so the pin stays near its regulated level with the tester current forced and the first decision of a search is not disturbed by the pin settling. When SEARCH falls at the end of a search, the master leaves its settled value by 3.4 to 3.7% for under a microsecond and stays within 0.1% from 0.09, 0.58 and 0.71 us after the edge at ss_cold, tt and ff_hot (search_fall bench, whole run of 23 December at f718f40, extracted blocks). The tester reads the trimmed current from 20 us after SEARCH falls.
 
 ## Figures
 

@@ -89,13 +89,15 @@ The case of ff, 70 C and 1.62 V with the ff_hot passives (low) is kept as the ro
 
 **Trip measure lost under a wrong polarity.** The static trip point was read on a falling cmp edge only, so a comparator of the wrong polarity ended the run with a failed measure instead of a figure. The trip is read on the first crossing in either direction, and sign_errors judges the polarity.
 
-**ITEST charging past the first decision.** With the pin tied to VSS while SEARCH was low, the tester's 1 uA had to charge 140 pF (tester and pin MIM) to the regulated level after SEARCH rose. At ff, 70 C and 1.62 V the pin sits at 0.32 V and was still charging at the bit-5 decision, so the search ended on code 31 at -1.78% (``make crossings``). While SEARCH is low the pin now rests on the input stack as a diode, about 0.6 V with 1 uA forced, and the regulator pulls it down within microseconds of SEARCH. The same crossing ends on code 33 at -0.49%.
+**ITEST charging past the first decision.** With the pin tied to VSS while SEARCH was low, the tester's 1 uA had to charge 140 pF (tester and pin MIM) to the regulated level after SEARCH rose. At ff, 70 C and 1.62 V the pin sits at 0.32 V and was still charging at the bit-5 decision, so the search ended on code 31 at -1.78% (``make crossings``). The pin was then made to rest on the input stack as a diode while SEARCH was low, about 0.6 V with 1 uA forced, and the same crossing ended on code 33 at -0.49%. That left the first decision short of time when SEARCH rises just before a TCLK edge, as the note on the first decision gives.
 
 **Thin margin of the ITEST pair offset on a second draw.** On the CI draw the 3 sigma trip offset of five samples was -0.26%, and on seed 7 -0.393% against 0.4% (``signoff sim signoff/revtrim.toml comparator --seed 7``, schematic). With the larger cascode amplifier below it is -0.33% on seed 7.
 
 **Trip offset spread at ss.** On the schematic with five mismatch samples a corner, the trip against the pin current spread from -1.14 to +0.75% at ss_cold (0 C, 1.62 V), -0.51 to +0.29% at ss with 27 C over ten samples of two draws, and only -0.13 to +0.09% at tt. At ss the pin sits near 0.10 to 0.13 V, so the three stacked sink devices run close to triode and the trip moves by 0.19%/mV of the regulated cascode's offset (0.02%/mV at tt), and by 1.6%/mV between the two sink stacks (perturbed runs at ss_cold, schematic). The cascode amplifier's loads (lvt, 1 by 4 um) gave most of that offset. Its pair is now 16 by 4 um and its loads 2 by 8 um, which gives -0.55 to +0.43% at ss_cold, -0.31 to +0.17% at ss with 27 C and -0.12 to +0.07% at tt (``signoff sim signoff/revtrim.toml comparator --schematic``, seeds of CI and 7). The rest at ss comes from the sink stacks' low drain voltage, which the pin level sets, and is not changed: at ss and 27 C the trip moves by 1.6%/mV between the two sink stacks and by 0.06 and 0.08%/mV of the amplifier's pair and loads, so the stacks' own mismatch gives about 0.13% a sigma. The own row itest_pair_offset_slow judges the trip at ss, 1.62 V and 27 C, where the tester trims a slow part. It gives 3 sigma of -0.56 to +0.36% on CI's five samples against 0.4% (-0.94 to +0.63% before the change), so it stands on signoff/pending. Larger sink stacks or a higher pin level at ss would be the next attempts; either loads the ITEST regulator, whose margin is 54 degrees at tt. trim_accuracy, which the trip offset feeds, holds at every corner and sample.
 
 **Trip offset at ss, second and third attempts.** A wider level-shift follower (xfol, 40 by 1 um against 25 by 1 um) has a smaller source-gate voltage, so the pin sits higher and the sink stacks leave the triode edge: 0.158 V against 0.132 V at ss and 27 C, 0.126 V at ss_cold and 0.306 V at ff_hot, inside the 0.10 to 0.32 V range. That cuts both the stacks' own mismatch and the gain from the amplifier's offset. itest_pair_offset_slow gives -0.289 to +0.211% (3 sigma about the mean, sigma 0.083%) against -0.563 to +0.361% before, itest_pair_offset at tt -0.220 to +0.210%, the delays 0.47 us or less and the loops 74.3 degrees (cascode) and 61.1 degrees (ITEST) at their worst corners (``signoff sim signoff/revtrim.toml comparator --corner ss_cold --at temp=27 --samples 5``, cascode_loop and itest_loop, schematic). 50 um put the ff_hot pin at 0.320 V, so the follower stops at 40 um. This second attempt is kept. The third added a fourth device to each sink stack, all eight at 70 by 20 um: -0.122 to +0.157%, but the ITEST loop kept 50.6 degrees at tt before any extracted wiring on ng, the ff_hot pin sat at 0.315 V and the 4,000 um2 of added gate no longer fit under the pin MIM, so it was not kept. A comparator amplifier four times larger, as a test only, lowered sigma from 0.083 to 0.075%, so after the second attempt the stacks give about 0.07% a sigma and the amplifier about 0.04%. The higher pin loses more current in the tester's 100 MOhm, and the trip now lies 0.221, 0.201 and 0.311% below the tester's 1 uA at tt, ss_cold and ff_hot (0.193, 0.267 and 0.280% before), still centred on the copy's three eighths of a unit.
+
+**First decision with SEARCH just before a TCLK edge.** With the pin resting on the input stack as a diode while SEARCH was low, the tester's 1 uA had charged 140 pF only to about 0.26 V after the procedure's 40 us lead, below the diode's level, so the sink gate ng started low. After SEARCH the pin first rose, then fell back to its regulated level with a time constant near 5 us (140 pF against the stack's transconductance), and the current it gave up flowed into the input stack and so into the mirrored reference: about 60 nA 30 us after SEARCH and 8 nA after 39 us at tt. SEARCH may rise just before a TCLK edge, and bit 5 is then decided 40 us after it. In first_decision (SEARCH 20 ns before the edge, the copy at its code 0 value from SEARCH and stepped to the trial on the second edge) a trial copy up to 1.99, 2.98 and 1.10% above the pin current was read as below it at tt, ss_cold and ff_hot with 27 C (extracted comparator). The whole macro with the tester forcing 1.010 uA, which puts the nominal tt part's copy at code 32 1.5% above the pin current, ended on code 32 at +1.68% (macro_async in signoff/extra/first_decision.toml, extracted blocks). The macro bench raises SEARCH 19 us before an edge, and the nominal tt part's copy at code 32 lies 2.3% above the pin current, so neither it nor CI's samples showed the fault. The copy's fixed units, which the trim mirror sent to its dump while SEARCH was low, now reach the comparator on the input idle and bias the level-shift follower in place of xpf. The pin is then regulated while SEARCH is low as well, and SEARCH moves it only by the change of the follower's source-gate voltage from the fixed units' 0.8 uA to xpf's current, which follows the supply: the pin falls by 6 to 52 mV at SEARCH over the three corners at 1.62 and 1.98 V with 27 C (first_decision with a 120 us lead, schematic). The decision now turns at +0.26, -0.07 and +0.35% (first_decision, extracted comparator) and within -0.12 to +0.35% at 1.62 and 1.98 V with 27 C (schematic), and the same macro run ends on code 30 at +0.35%. The supply current is unchanged, since the fixed units' current reached VSS through the dump before. A follower split so that its density with the fixed units matched xpf's at tt gave -0.21 to +0.16% at the three corners, because xpf follows the supply and the fixed units do not, so it was not kept. The pin now charges from 0 V once ITEST is forced, and the first decision held with a lead of 30 us or more at the three corners with 27 C, failed at ff with 20 us, and with ITEST forced at SEARCH read a copy 3% below the pin current as above it (first_decision with the lead swept, schematic), so the procedure keeps its 40 us lead. At the crossings at 70 C the pin is still charging at SEARCH after 40 us, and the decision turns at -0.63% (ff, 1.62 V) and -0.68% (ff, 1.98 V, high passives) (``signoff sim signoff/extra/crossings.toml first_decision``, extracted comparator). On five mismatch samples of seed 7 at tt the decision turns at +0.21 to +0.35% (``signoff sim signoff/revtrim.toml first_decision --samples 5 --seed 7``, extracted comparator). Two rows moved with the change and still hold (``signoff sim`` at each corner, extracted blocks): start-up at ss_cold takes 37.98 us against 34.75 us, since the start-up bench now loads the copy's fixed units with the comparator's follower in place of the trim mirror's dump, and search_fall_settle at ff_hot is 2.74 us against 0.71 us, because the master's undershoot 2 us after SEARCH falls reaches 0.13% against 0.10% before, on the same recovery of the cascode bias vcp.
 
 **Drawn comparator slower.** The extracted comparator resolves half an LSB from the low clamp in 1.39, 2.39 and 1.08 us at tt, ss_cold and ff_hot, five to eight times the schematic's (cmp_resolve in ``signoff run signoff/comparator.toml``). The wiring on the gain stage's output out1 is 81 fF against the 3 fF first estimated, and the comparison node carries 76 fF of wiring beside the copy array's output. The limit of 15 us still holds with a factor of six to spare.
 

@@ -10,7 +10,7 @@ revtrim is trimmed once, on the tester, at 27 C. The tester forces 1.00 uA into 
 | Temperature | 27 C |
 | TCLK | 50 kHz, 50% duty, rail-to-rail edges. The comparator needs 15 us and the trim mirror 3 us of every 20 us period, so TCLK must not run faster. Lower frequencies have not been simulated |
 | ITEST source | 1.00 uA, with a source resistance of 100 MOhm or more and 100 pF or less at the pin |
-| ITEST compliance | the pin sits at 0.10 to 0.32 V while SEARCH is high and rests near 0.6 V on the input stack while SEARCH is low with the current still forced, so the source must comply from 0 to 0.7 V |
+| ITEST compliance | the pin sits at 0.10 to 0.32 V while SEARCH is high and at 0.13 to 0.37 V while SEARCH is low with the current forced, so the source must comply from 0 to 0.4 V |
 | DAC pin for the check | IOUT_CC held at 0.35 to 1.45 V by the tester's ammeter, DAC_CC at code 10 |
 | Logic inputs | rail-to-rail, RST_N, SEARCH and TRIM asynchronous to TCLK |
 
