@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges, R26 by the trim logic's own testbench, and R27 and R28 in the runs for the datasheet. R29 to R33 come from a review of the macro before its blocks were drawn, and R34 to R39 from the runs on the drawn blocks. Every case below held and was fixed in the plan or the circuit, except where the fix column or the figure says otherwise (R27, R29 and R38).
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges, R26 by the trim logic's own testbench, and R27 and R28 in the runs for the datasheet. R29 to R33 come from a review of the macro before its blocks were drawn, and R34 to R40 from the runs on the drawn blocks. Every case below held and was fixed in the plan or the circuit, except where the fix column or the figure says otherwise (R27, R29 and R38).
 
-Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run signoff/revtrim.toml`` of the first cut. Figures of R13 to R39 come from the run named beside each, on the extracted core where it says so, at the corners it names. The rows of the project's own configuration that guard a case are named in the fix column.
+Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run signoff/revtrim.toml`` of the first cut. Figures of R13 to R40 come from the run named beside each, on the extracted core where it says so, at the corners it names. The rows of the project's own configuration that guard a case are named in the fix column.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +24,8 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
    * - R2
      - A source that starts at SEARCH charges the pin at 10 mV/us and the first two decisions are wrong. With the input off, 1 uA into 100 MOhm lifts the pin past the device rating.
      - serious
-     - The regulated input holds ITEST low whether SEARCH is high or low, and the tester forces it before SEARCH rises. Row itest_late_trim.
-     - macro (ITEST on at 30 us) and itest_late (ITEST on at SEARCH), same code; peak V(ITEST) with SEARCH low
+     - The regulated input holds ITEST low whether SEARCH is high or low, and the tester forces it at least 40 us before SEARCH rises. Row itest_late_trim holds only the nominal part's trim with ITEST stepped on at SEARCH (R40).
+     - macro (ITEST on at 30 us) and itest_late (ITEST on at SEARCH, nominal part only), same code; peak V(ITEST) with SEARCH low
      - peak 1.1 mV with SEARCH low (macro); code 27 and -0.73% in both cases (macro, itest_late)
    * - R3
      - After an MSB-size trial the comparison node sits at a rail, and 2.8 nA needs 50 to 100 us to bring 0.2 to 0.7 pF back, against 15 us.
@@ -249,6 +249,12 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - serious
      - The copy's fixed units run the ITEST regulator while SEARCH is low. Row first_decision_errors.
      - first_decision
-     - turns at +0.26% (extracted)
+     - +0.26% (extracted)
+   * - R40
+     - ITEST stepped on with SEARCH: the first decision read a copy 3% below the pin current as above it.
+     - serious
+     - ITEST forced 40 us before SEARCH.
+     - first_decision, schematic
+     - 30 us holds, 20 us fails at ff
 
 Proposals not taken: comparing the master itself during the search, since the specification asks for a copy, and moving the copy gates off the line during the search, since each connection would disturb the master. The copy bits are steered at the drain instead.

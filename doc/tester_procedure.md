@@ -9,7 +9,7 @@ revtrim is trimmed once, on the tester, at 27 C. The tester forces 1.00 uA into 
 | VDD | 1.62 to 1.98 V (the macro bench runs the corner's supply) |
 | Temperature | 27 C |
 | TCLK | 50 kHz, 50% duty, rail-to-rail edges. The comparator needs 15 us and the trim mirror 3 us of every 20 us period, so TCLK must not run faster. Lower frequencies have not been simulated |
-| ITEST source | 1.00 uA, with a source resistance of 100 MOhm or more and 100 pF or less at the pin |
+| ITEST source | 1.00 uA, with a source resistance of 100 MOhm or more and 100 pF or less at the pin, forced at least 40 us before SEARCH rises |
 | ITEST compliance | the pin sits at 0.10 to 0.32 V while SEARCH is high and at 0.13 to 0.37 V while SEARCH is low with the current forced, so the source must comply from 0 to 0.4 V |
 | DAC pin for the check | IOUT_CC held at 0.35 to 1.45 V by the tester's ammeter, DAC_CC at code 10 |
 | Logic inputs | rail-to-rail, RST_N, SEARCH and TRIM asynchronous to TCLK |
@@ -19,7 +19,7 @@ revtrim is trimmed once, on the tester, at 27 C. The tester forces 1.00 uA into 
 1. Ramp VDD with RST_N and SEARCH low. TRIM may take any value. TCLK may run from the start.
 2. Release RST_N at least 10 us after VDD is up.
 3. Wait for the bias to start. The master current is within 95% of its value 50 us after the end of a 10 us ramp at every corner, so SEARCH must not rise earlier than 60 us after the ramp ends.
-4. Force 1.00 uA into ITEST, at least 40 us before SEARCH rises. The macro also trims correctly with ITEST stepped on together with SEARCH (bench itest_late), but forcing it first is the normal order.
+4. Force 1.00 uA into ITEST at least 40 us before SEARCH rises. The forced current charges the pin and the tester's capacitance from 0 V, and the first decision, which can come 40 us after SEARCH, is right only once the pin has reached its level. A lead of 30 us or more held at every corner at 27 C, and 20 us failed at ff (bench first_decision with the lead swept, schematic comparator). ITEST must not be stepped on together with SEARCH: the first decision then reads a copy 3% below the pin current as above it, so a part whose code lies at 32 or a few codes above ends on code 31.
 5. Raise SEARCH, with TCLK running. The search starts on the first TCLK rising edge after SEARCH. The first two periods let the copy array and the comparator settle, and each of the next six decides one bit, MSB first.
 6. DONE rises on the eighth TCLK rising edge after SEARCH rose, that is 140 to 160 us after SEARCH. CODE is valid from DONE rising and holds until the next search or reset.
 7. Read CODE and write it into the trim register, so that TRIM equals CODE before SEARCH falls. While SEARCH is high the trim mirror follows the search and ignores TRIM.
