@@ -24,7 +24,7 @@ revtrim is trimmed once, on the tester, at 27 C. The tester forces 1.00 uA into 
 6. DONE rises on the eighth TCLK rising edge after SEARCH rose, that is 140 to 160 us after SEARCH. CODE is valid from DONE rising and holds until the next search or reset.
 7. Read CODE and write it into the trim register, so that TRIM equals CODE before SEARCH falls. While SEARCH is high the trim mirror follows the search and ignores TRIM.
 8. Lower SEARCH. DONE falls with it, the trim mirror takes TRIM at once, and the copy array and comparator turn off. The forced ITEST current can then be removed.
-9. Wait at least 20 us after SEARCH falls, then read IOUT_CC. At code 10 the DAC sinks the master current, so IOUT_CC must read 1.00 uA within 2% (1.5% for the trim and 0.5% for the DAC, whose full-scale current moves by 0.44 to 0.48% over the pin range in the dac bench of the whole run of 23 December, schematic DACs). The master stays within 0.1% from at most 2.6 us after SEARCH falls at every corner (row search_fall_settle, whole run of 23 December, extracted blocks), and the row holds that time to 20 us. An earlier steering rang the master by up to 6% for about 40 us at ss_cold and the wait was 55 us then (recorded in the design notes under the line kicked when SEARCH falls).
+9. Wait at least 20 us after SEARCH falls, then read IOUT_CC. At code 10 the DAC sinks the master current, so IOUT_CC must read 1.00 uA within 2% (1.5% for the trim and 0.5% for the DAC, whose full-scale current moves by 0.44 to 0.48% over the pin range in the dac bench of the whole run of 23 December, schematic DACs). The master stays within 0.1% from at most 2.8 us after SEARCH falls at every corner (row search_fall_settle, whole run of 24 December at f922db1, extracted blocks), and the row holds that time to 20 us. An earlier steering rang the master by up to 6% for about 40 us at ss_cold and the wait was 55 us then (recorded in the design notes under the line kicked when SEARCH falls).
 
 To run a second search, pulse RST_N low, or leave SEARCH low for at least one TCLK rising edge before raising it again. The search sequence is cleared by the first TCLK rising edge that sees SEARCH low, so a search raised again with no edge in between resumes where the last one stopped.
 
