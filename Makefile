@@ -10,7 +10,7 @@ RTL := rtl/trim_logic.sv rtl/trim_cosim.sv
 BENCH ?= macro
 CORNER ?= tt
 
-.PHONY: all setup rtl macro sim test check pending clean layout layout-png mismatch crossings logic flow plots
+.PHONY: all setup rtl macro sim test check pending clean layout implants layout-png mismatch crossings logic flow plots
 
 all: rtl
 
@@ -37,7 +37,7 @@ sim: setup rtl layout
 test: setup
 	$(PY) -m pytest -q tests
 
-check: setup rtl layout test
+check: setup rtl layout implants test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(PY) measure/run_times.py build/signoff/revtrim || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
@@ -52,6 +52,11 @@ build/gds/bgr_core.gds: spice/ota.spice spice/startup.spice
 
 build/gds/%.gds: layout/%.py layout/draw.py spice/%.spice
 	$(PYTHON_EXE) layout/$*.py
+
+# nsd.5a and psd.5a on diffusion and tap together, which signoff's drc does not report
+implants: layout
+	status=0; for cell in $(LAYOUT_CELLS); do \
+		$(PYTHON_EXE) layout/implants.py build/gds/$$cell.gds $$cell || status=1; done; exit $$status
 
 layout-png: layout
 	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/picture.py $$cell || exit 1; done

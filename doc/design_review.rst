@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges, R26 by the trim logic's own testbench, and R27 and R28 in the runs for the datasheet. R29 to R33 come from a review of the macro before its blocks were drawn, and R34 to R40 from the runs on the drawn blocks. Every case below held and was fixed in the plan or the circuit, except where the fix column or the figure says otherwise (R27, R29 and R38).
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults they could show, each with its failing case. The first round found nine serious faults (R1 to R9). A second reading of the plan and the specification found three more cases (R10 to R12). A review of the first cut over corners and mismatch found seven (R13 to R19), and the review of the plan's change after the first cut found five (R20 to R24, rows 10 to 14 of the plan's review). R25 was found at the crossings of the specification's ranges, R26 by the trim logic's own testbench, and R27 and R28 in the runs for the datasheet. R29 to R33 come from a review of the macro before its blocks were drawn, R34 to R40 from the runs on the drawn blocks, and R41 from a KLayout DRC of the drawn blocks outside signoff. Every case below held and was fixed in the plan or the circuit, except where the fix column or the figure says otherwise (R27, R29 and R38).
 
-Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run signoff/revtrim.toml`` of the first cut. Figures of R13 to R40 come from the run named beside each, on the extracted core where it says so, at the corners it names. The rows of the project's own configuration that guard a case are named in the fix column.
+Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run signoff/revtrim.toml`` of the first cut. Figures of R13 to R41 come from the run named beside each, on the extracted core where it says so, at the corners it names. The rows of the project's own configuration that guard a case are named in the fix column.
 
 .. list-table::
    :header-rows: 1
@@ -256,5 +256,11 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - ITEST forced 40 us before SEARCH.
      - first_decision, schematic
      - 30 us holds, 20 us fails at ff
+   * - R41
+     - The trim array's outer tap columns at the middle rail reach 0.17 um past the rail's tap, and their nsdm started on the rail's centre line: two tap corners enclosed by 0 um against nsd.5a's 0.125 um, which signoff's drc did not report.
+     - moderate
+     - Each tap column's nsdm reaches 0.125 um past both its ends. layout/implants.py checks nsd.5a and psd.5a on diffusion and tap of every drawn block in ``make check``.
+     - ``make implants``; tests/test_implants.py
+     - no short edge on the five drawn blocks (``make implants``)
 
 Proposals not taken: comparing the master itself during the search, since the specification asks for a copy, and moving the copy gates off the line during the search, since each connection would disturb the master. The copy bits are steered at the drain instead.

@@ -146,9 +146,10 @@ def frange(start, stop, step):
 
 
 def tap_column(sheet, x, along):
-    # n tap beside the units, joined to the rail's strip
+    # n tap beside the units, joined to the rail's strip; its nsdm reaches 0.125 um past both
+    # ends (nsd.5a), since the rail's own nsdm stops short of a column beyond the rail's end
     sheet.box("tap", x - 0.205, along(-RAIL / 2), x + 0.205, along(UNIT))
-    sheet.box("nsdm", x - 0.33, along(-RAIL / 2), x + 0.33, along(UNIT + 0.125))
+    sheet.box("nsdm", x - 0.33, along(-RAIL / 2 - 0.125), x + 0.33, along(UNIT + 0.125))
     for v in frange(0.5, UNIT - 0.5, 2.0):
         sheet.square("licon", x, along(v), 0.085)
     sheet.box("li", x - 0.085, along(-0.015), x + 0.085, along(UNIT - 0.5 + 0.165))

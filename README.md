@@ -88,7 +88,7 @@ The whole run took 23 minutes on 8 cores. The ngspice analysis of signoff/revtri
 
 ## Area
 
-Every analog block is drawn by its own klayout.db script (`make layout`), and each passes DRC in KLayout's deck and in Magic, LVS and extraction in its own configuration. The sizes are the scripts' own, at the circuit of the whole run above.
+Every analog block is drawn by its own klayout.db script (`make layout`), and each passes DRC in KLayout's deck and in Magic, LVS and extraction in its own configuration. `make check` also runs layout/implants.py on each, for the implant enclosure of diffusion and tap (nsd.5a and psd.5a), which the kit's KLayout deck that signoff runs does not hold. The sizes are the scripts' own, at the circuit of the whole run above.
 
 | Block | Drawn size (um) | Area (um2) | Matching plan |
 |---|---|---|---|
@@ -144,12 +144,12 @@ Outside CI, `make mismatch` runs the untrimmed current over 30 mismatch seeds a 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: bgr_core (with ota and startup), trim_mirror, dac_bias, bias_dac, comparator, trim_logic and the top level revtrim |
-| layout/ | one klayout.db script a drawn block, the drawing pieces they share (draw.py) and the script that pictures a block |
+| layout/ | one klayout.db script a drawn block, the drawing pieces they share (draw.py), the implant enclosure check (implants.py) and the script that pictures a block |
 | rtl/ | the search logic in SystemVerilog and its d_cosim wrapper |
 | model/ | the real-number SystemVerilog model of the macro |
 | flow/ | the OpenROAD flow script of the trim logic, its configuration and constraints |
 | benches/ | ngspice decks, one a bench, the tester harness they share, and the SystemVerilog testbenches of the logic and the model |
 | measure/ | Python measurements and command benches (DAC linearity, held-code drift, start-up, the model's fit, the logic benches, the flow, mismatch spread, block area, run times, and the decks whose device probes are mapped onto the extracted blocks) |
-| tests/ | tests of measure/, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | tests of measure/ and of layout/'s checks, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations (revtrim of kind models, and one of kind analog for each drawn block), the locked limits and the pending list; signoff/extra/ holds the configurations of the runs outside CI |
 | doc/ | datasheet, tester procedure, design review table and design notes, and the scripts that draw the datasheet's plots and table |

@@ -135,6 +135,8 @@ The case of ff, 70 C and 1.62 V with the ff_hot passives (low) is kept as the ro
 
 **Latch-up distance in the trim array.** Magic's rule that every p diffusion lies within 15 um of an n tap asked for taps inside the array rows. Each row of 125 columns is cut into five segments of 25, with a 2 um zone between segments for the line's poly contacts and a tap column. The units beside a zone see other surroundings than the rest, but the plan is mirrored through the array centre, so every group has the same share of them.
 
+**Tap columns past the middle rail's end.** The trim array's tap columns run into a rail's tap strip up to its centre line, and their nsdm started on that line. The rows on the two sides of the middle rail lie half a pitch apart, so the upper row's outer columns reach 0.17 um past the rail's tap, where the rail's nsdm, 0.125 um past its tap, did not cover them: two tap corners, at (1.052, 195.755) and (99.232, 195.755), were enclosed by 0 um against nsd.5a's 0.125 um. signoff's drc passed the block, since the kit's KLayout deck that it runs holds no implant enclosure rule. Each column's nsdm now reaches 0.125 um past both ends of its tap, and layout/implants.py, run on every drawn block by `make check`, finds no short implant edge.
+
 **cmp toggling on the drawn comparator.** On the extracted comparator cmp oscillated between the rails with the copy 10 nA above the pin current, so the sign check at 138 us read 1 (sign_errors 1 at tt, comparator bench). The wiring put 6.9 fF from the gain stage output out1 and 10.6 fF from cmp onto the comparison node and the cascode amplifier's output, and a kick of about 50 mV on a node that 10 nA slews at 73 mV/us flipped the decision again. The comparison node, the cascode amplifier's output and gate, and k3 now run on guarded tracks with their spines kept clear, which leaves 4.5 fF from out1 (mostly inside the gain stage and clamps) and no coupling from cmp. The new own row cmp_chatter counts the windows after a step of 10 nA or more in which cmp toggles: 2 to 3 in every sample with the first layout, 0 with the guarded one at every corner. The windows after the 2.8 nA steps are left out, since those steps lie inside the trip's mismatch spread.
 
 **Trip mismatch larger than five samples showed.** Twenty samples at tt give a trip sigma of 0.129% on the schematic and 0.124% on the extracted comparator (``signoff sim signoff/revtrim.toml comparator --corner tt --samples 20 --seed 11``), a 3 sigma of 0.39% against the 0.4% of itest_pair_offset, and 0.134% at ss with 27 C and 0.169% at ss_cold. CI's five samples had given 0.22 to 0.25% on the schematic, and give 0.61% on the drawn block, whose extraction numbers its devices and so draws other samples. A 1 mV shift of one sink stack device moves the trip by 0.40, 0.48 and 0.74% from the bottom device to the top one at tt, and the cascode amplifier's pair and loads by 0.01%/mV, so the stacks set the trip's sigma. Six devices of 48 by 20 um in each stack, with a stronger ng pull-up (xpf 21 um) and a follower of 20 um, gave 0.085% at tt but 0.221% at ss with 27 C and 0.49% at ss_cold, where the longer stack loses its headroom at a pin of 0.13 V, and it slowed the tt fall delay to 6.9 us, so it was not kept. Both offset rows stand on signoff/pending. A pin level that rises at ss without passing 0.32 V at ff_hot would be the next attempt.
