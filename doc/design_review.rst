@@ -243,7 +243,7 @@ Figures of R1 to R12 come from the schematic at tt, in one whole ``signoff run s
      - moderate
      - The trim array's dummy rows lie on one diffusion a segment (720 extracted devices fewer), and the start-up bench integrates with Gear, which also reads the start-up peak right. The tester and the macro bench read the trimmed current 20 us after SEARCH falls, in place of 55 us.
      - measure/run_times.py at the end of every whole run
-     - 147 CPU-minutes and 26 minutes on 8 cores (whole ``.ci/run`` at f718f40), 157 CPU-minutes and 27 minutes in a second run at 23552ae, so the budget is held on one run and missed on the other
+     - 147 CPU-minutes and 26 minutes on 8 cores (whole ``.ci/run`` at f718f40), 157 CPU-minutes and 27 minutes in a second run at 23552ae, 114 CPU-minutes and 23 minutes at f922db1, and 192 CPU-minutes and 38 minutes at 378bf9f, whose extracted netlists and benches are those of f922db1, so the budget is held on some machines and missed on others
    * - R39
      - SEARCH just before a TCLK edge: the settling ITEST pin kept bit 5 for copies 2% above the pin current.
      - serious
