@@ -15,8 +15,9 @@ import sys
 
 import klayout.db as db
 
+from draw import LAYERS
+
 ENCLOSURE = 0.125  # um, nsd.5a and psd.5a
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}
 RULES = (("nsd.5a", "nsdm", "psdm"), ("psd.5a", "psdm", "nsdm"))
 
 
@@ -34,8 +35,8 @@ def regions(path, cell):
     if top is None:
         raise LayoutError(f"{path}: no cell named {cell}")
     found = {}
-    for name, (number, datatype) in LAYERS.items():
-        index = layout.find_layer(number, datatype)
+    for name in ("diff", "tap", "nsdm", "psdm"):
+        index = layout.find_layer(*LAYERS[name])
         found[name] = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
         found[name].merge()
     if (found["diff"] + found["tap"]).is_empty():

@@ -57,8 +57,8 @@ def test_p_diffusion_is_psd_5a_and_the_smallest_comes_first_in_either_order(tmp_
 
 
 def test_tap_column_beyond_a_rail_end_with_nsdm_stopping_at_the_rail_centre(tmp_path):
-    # the rail's nsdm stops 0.125 um inside the rail's tap, the column's nsdm starts at the
-    # rail's centre line: the column's corner past the rail's end is not enclosed
+    # the rail's nsdm ends 0.125 um past the rail's tap and the column's nsdm starts at the
+    # rail's centre line, so the column's corner 0.17 um past the rail's tap is not enclosed
     boxes = [("tap", 1.2, 0.0, 10.0, 0.41), ("nsdm", 1.075, -0.125, 10.125, 0.535),
              ("tap", 1.03, 0.205, 1.44, 5.0), ("nsdm", 0.905, 0.205, 1.565, 5.125)]
     shorts = run(write(tmp_path / "s.gds", boxes))
